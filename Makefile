@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlist layout signoff test clean
+.PHONY: netlist layout signoff test clean tables plots test-tables
 
 netlist: build/lna/lna.spice
 
@@ -15,6 +15,17 @@ build/lna/lna.gds: designs/lna/sizes.toml $(wildcard designs/lna/layout/*.tcl)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) designs/lna/layout/lna.tcl < /dev/null > build/lna/layout.log 2>&1 || (tail -30 build/lna/layout.log; exit 1)
 	test -s $@ || (grep -A30 '^layout:' build/lna/layout.log; exit 1)
+
+# The full set of gm/ID tables, which CI does not build
+tables:
+	$(PYTHON) -m crasize tables
+
+plots:
+	$(PYTHON) -m crasize plot tables
+
+# The small tables that the tests read, committed under tests/cases/tables
+test-tables:
+	$(PYTHON) -m crasize tables --device nfet_01v8_lvt --device pfet_01v8_lvt --corner tt --temp 27 --length 0.5 --out tests/cases/tables
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from crasize import devices, spice
 from crasize.lna import netlist
 
 
@@ -14,16 +15,51 @@ def main(argv=None):
     netlist_parser.add_argument("--sizes", default=str(netlist.DESIGN / "sizes.toml"))
     netlist_parser.add_argument("--out", default="build/lna/lna.spice")
 
+    tables_parser = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables")
+    tables_parser.add_argument("--device", action="append", help="device, repeatable; default every device")
+    tables_parser.add_argument("--corner", action="append", help="corner, repeatable; default every corner")
+    tables_parser.add_argument("--temp", action="append", type=float, help="temperature in C, repeatable")
+    tables_parser.add_argument("--length", action="append", type=float, help="L in um, repeatable; default the full list")
+    tables_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
+    tables_parser.add_argument("--kit", default=devices.KIT)
+    tables_parser.add_argument("--out", default="build/tables")
+
+    plot_parser = commands.add_parser("plot", help="draw figures")
+    plot_parser.add_argument("what", choices=["tables"])
+    plot_parser.add_argument("--tables", default="build/tables")
+    plot_parser.add_argument("--corner", default="tt")
+    plot_parser.add_argument("--out", default="build/plots")
+
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "netlist":
-        try:
+    try:
+        if arguments.command == "netlist":
             netlist.write(arguments.sizes, out_path=Path(arguments.out))
-        except netlist.SizesError as error:
-            print(f"crasize: {error}", file=sys.stderr)
-            return 1
-        print(f"wrote {arguments.out}")
+            print(f"wrote {arguments.out}")
+        elif arguments.command == "tables":
+            written = build_tables(arguments)
+            for path in written:
+                print(f"wrote {path}")
+        elif arguments.command == "plot":
+            from crasize import plots
+
+            for path in plots.tables(arguments.tables, arguments.corner, arguments.out):
+                print(f"wrote {path}")
+    except (netlist.SizesError, devices.TableError, spice.SpiceError) as error:
+        print(f"crasize: {error}", file=sys.stderr)
+        return 1
     return 0
+
+
+def build_tables(arguments):
+    from tqdm import tqdm
+
+    count = (len(arguments.device or devices.DEVICES) * len(arguments.corner or devices.CORNERS)
+             * len(arguments.temp or devices.TEMPERATURES))
+    with tqdm(total=count, unit="table", desc="sweeps", file=sys.stderr) as bar:
+        return devices.build(arguments.device, arguments.corner, arguments.temp, out=Path(arguments.out),
+                             jobs=arguments.jobs, kit=arguments.kit, lengths=arguments.length,
+                             progress=lambda name: bar.update())
 
 
 if __name__ == "__main__":

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from crasize import spice
+
 MID_HZ = 3e6
 BAND_DROP_DB = 3.0
 NOISE_SPOTS_HZ = (1e6, 10e6)
@@ -59,18 +61,7 @@ def read_vectors(path):
     if not text.endswith("\n"):
         raise MeasureError(f"{path}: truncated, its last line has no end")
     names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} columns, the header {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numbers: {line.strip()[:80]}") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}: line {number} holds a value that is not finite: {line.strip()[:80]}")
-        rows.append(row)
+    rows = spice.numbers(lines[1:], len(names), path, MeasureError, first=2)
     if not rows:
         raise MeasureError(f"{path}: no data")
     table = np.array(rows)

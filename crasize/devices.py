@@ -1,0 +1,418 @@
+"""gm/ID tables of the kit's low-threshold transistors, from crasize's own ngspice sweeps.
+
+One deck covers one device at one corner and temperature. It holds every length as its own
+instance on shared gate, drain and bulk sources, runs a nested .dc over VGS and VDS at each VSB,
+and then .noise at 1 and 10 MHz on a coarser bias grid. The operating-point values are read
+through the instances' @m vectors and stored per unit width in a compressed NumPy archive.
+Lookups take gm/ID as the independent variable, as in the gm/ID starter kit.
+"""
+
+import math
+import os
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from crasize import spice
+
+KIT = "sky130A"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 120)
+
+# Sweep devices are 10 um wide in two 5 um fingers, the finger width of the LNA's pairs.
+WIDTH_UM = 10.0
+FINGERS = 2
+
+VGS = np.round(np.arange(121) * 0.01, 4)
+VDS = np.round(np.arange(49) * 0.025, 4)
+NOISE_VGS = VGS[::5]
+NOISE_VDS = VDS[4::4]
+NOISE_HZ = (1e6, 10e6)
+
+# What the sweep saves of each instance
+PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "capbd", "cgso", "cgdo", "cgbo")
+
+QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "vt", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "ft")
+NOISE_QUANTITIES = ("sid_1mhz", "sid_10mhz", "svg_1mhz", "svg_10mhz")
+# Interpolated as logarithms, since they span decades
+LOGARITHMIC = {"id_w"} | set(NOISE_QUANTITIES)
+AXES = ("l", "vsb", "vds", "vgs", "noise_vds", "noise_vgs")
+METADATA = ("device", "kit", "corner", "temperature", "ngspice", "width_um", "fingers", "command")
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: int
+    lengths: tuple
+    vsb: tuple
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+
+# The pfet bins of the kit start at L = 0.35 um.
+DEVICES = {
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4, 0.6)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4)),
+}
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise TableError(f"unknown device '{name}', known: {', '.join(DEVICES)}") from None
+
+
+def library(kit=KIT):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TableError("PDK_ROOT is not set")
+    path = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise TableError(f"no kit '{kit}' under PDK_ROOT={root} (no {path})")
+    return path
+
+
+def table_name(device_name, corner, temperature):
+    sign = "m" if temperature < 0 else ""
+    return f"{device_name}_{corner}_{sign}{abs(int(temperature))}.npz"
+
+
+def _lengths(chosen, lengths):
+    lengths = chosen.lengths if lengths is None else tuple(sorted(float(length) for length in lengths))
+    shortest = min(chosen.lengths)
+    for length in lengths:
+        if not math.isfinite(length) or length < shortest or length > max(chosen.lengths):
+            raise TableError(f"{chosen.name}: L = {length:g} um is outside the kit's range for the "
+                             f"tables, {shortest:g} to {max(chosen.lengths):g} um")
+    if len(set(lengths)) != len(lengths):
+        raise TableError(f"{chosen.name}: a length is given twice")
+    return lengths
+
+
+# Decks
+
+def vectors(chosen, count):
+    """The @m vectors that the sweep saves, for count instances."""
+    return [f"@m.xm{index}.m{chosen.model}[{parameter}]" for index in range(count) for parameter in PARAMETERS]
+
+
+def circuit(chosen, corner, temperature, lengths, kit=KIT):
+    """Sources and one instance a length, with a 1 Ohm transresistance on each drain for .noise."""
+    if corner not in CORNERS:
+        raise TableError(f"unknown corner '{corner}', known: {', '.join(CORNERS)}")
+    if not -55 <= temperature <= 150:
+        raise TableError(f"temperature {temperature} C is outside -55 to 150 C")
+    lines = [
+        f"{chosen.name} at {corner}, {temperature} C",
+        f".lib {library(kit)} {corner}",
+        f".temp {temperature}",
+        # The default gmin across each junction is more than a weak-inversion device conducts.
+        ".option gmin=1e-15",
+        "vgs g 0 dc 0 ac 1",
+        "vds d 0 dc 0",
+        "vbs b 0 dc 0",
+    ]
+    for index, length in enumerate(lengths):
+        lines += [
+            f"vsense{index} d d{index} dc 0",
+            f"xm{index} d{index} g 0 b {chosen.model} w={WIDTH_UM:g} l={length:g} nf={FINGERS}",
+            f"hsense{index} n{index} 0 vsense{index} 1",
+        ]
+    return lines
+
+
+def noise_control(chosen, count, step):
+    """.noise of each instance over the coarse grid, appended to noise{step}.txt."""
+    sign = chosen.polarity
+    control = [
+        # The save list is dropped first, since .noise would otherwise keep only those vectors.
+        "delete all",
+        "set appendwrite",
+        "foreach vd " + " ".join(f"{sign * value:g}" for value in NOISE_VDS),
+        "alter vds dc = $vd",
+        "foreach vg " + " ".join(f"{sign * value:g}" for value in NOISE_VGS),
+        "alter vgs dc = $vg",
+    ]
+    for index in range(count):
+        control += [
+            f"noise v(n{index}) vgs dec 1 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}",
+            "setplot noise1",
+            f"wrdata noise{step}.txt onoise_spectrum inoise_spectrum",
+            "destroy all",
+        ]
+    control += ["end", "end", "unset appendwrite", "alter vds dc = 0", "alter vgs dc = 0"]
+    return control, spice.Output(f"noise{step}.txt", len(NOISE_VDS) * len(NOISE_VGS) * count * len(NOISE_HZ))
+
+
+def sweep_deck(chosen, corner, temperature, lengths, kit=KIT):
+    """The deck of one table, with the outputs it writes."""
+    sign = chosen.polarity
+    lines = circuit(chosen, corner, temperature, lengths, kit)
+    saved = vectors(chosen, len(lengths))
+    control = [".control", "set wr_singlescale"]
+    outputs = []
+    for step, vsb in enumerate(chosen.vsb):
+        control += [
+            "save " + " ".join(saved),
+            f"alter vbs dc = {-sign * vsb:g}",
+            f"dc vgs 0 {sign * VGS[-1]:g} {sign * 0.01:g} vds 0 {sign * VDS[-1]:g} {sign * 0.025:g}",
+            "set wr_vecnames",
+            f"wrdata dc{step}.txt " + " ".join(saved),
+            "unset wr_vecnames",
+            "destroy all",
+        ]
+        noise, noise_output = noise_control(chosen, len(lengths), step)
+        control += noise
+        outputs += [spice.Output(f"dc{step}.txt", len(VGS) * len(VDS), ("v-sweep",) + tuple(saved)), noise_output]
+    control += [".endc", ".end"]
+    name = table_name(chosen.name, corner, temperature).removesuffix(".npz")
+    return spice.Deck(name, "\n".join(lines + control) + "\n", outputs)
+
+
+# Tables
+
+def assemble(chosen, corner, temperature, lengths, result, metadata):
+    """The table's arrays from the outputs of its deck."""
+    sign = chosen.polarity
+    shape = (len(lengths), len(chosen.vsb), len(VDS), len(VGS))
+    noise_shape = (len(lengths), len(chosen.vsb), len(NOISE_VDS), len(NOISE_VGS))
+    arrays = {name: np.empty(shape) for name in QUANTITIES}
+    arrays.update({name: np.empty(noise_shape) for name in NOISE_QUANTITIES})
+    kelvin = temperature + 273.15
+    deck_name = table_name(chosen.name, corner, temperature)
+
+    for step in range(len(chosen.vsb)):
+        data = result[f"dc{step}.txt"]
+        # The inner sweep is VGS, so the rows run VGS fastest within each VDS.
+        gate = data[:len(VGS), 0] * sign
+        if not np.allclose(gate, VGS, atol=1e-6):
+            raise TableError(f"{deck_name}: dc{step}.txt does not sweep VGS as its deck does")
+        for index in range(len(lengths)):
+            column = 1 + index * len(PARAMETERS)
+            values = {parameter: data[:, column + number].reshape(len(VDS), len(VGS))
+                      for number, parameter in enumerate(PARAMETERS)}
+            current = np.abs(values["id"])
+            with np.errstate(divide="ignore", invalid="ignore"):
+                per_current = np.where(current > 0, 1 / current, np.nan)
+            cgg = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
+            cgd = -values["cgd"] + values["cgdo"]
+            arrays["id_w"][index, step] = current / WIDTH_UM
+            arrays["gm_id"][index, step] = values["gm"] * per_current
+            arrays["gds_id"][index, step] = values["gds"] * per_current
+            arrays["gmb_id"][index, step] = values["gmbs"] * per_current
+            arrays["vt"][index, step] = np.abs(values["vth"])
+            arrays["cgg_w"][index, step] = cgg / WIDTH_UM
+            arrays["cgs_w"][index, step] = (-values["cgs"] + values["cgso"]) / WIDTH_UM
+            arrays["cgd_w"][index, step] = cgd / WIDTH_UM
+            # What the drain sees besides the gate: its own total capacitance less Cgd
+            arrays["cdb_w"][index, step] = (values["cdd"] + values["cgdo"] + values["capbd"] - cgd) / WIDTH_UM
+            arrays["ft"][index, step] = values["gm"] / (2 * math.pi * cgg)
+
+        noise = result[f"noise{step}.txt"].reshape(len(NOISE_VDS), len(NOISE_VGS), len(lengths), len(NOISE_HZ), -1)
+        if noise.shape[-1] != 3 or not np.allclose(noise[..., 0], NOISE_HZ, rtol=1e-6):
+            raise TableError(f"{deck_name}: noise{step}.txt does not hold the deck's frequencies in order")
+        for index in range(len(lengths)):
+            for spot, label in enumerate(("1mhz", "10mhz")):
+                # The output is the drain current through a 1 Ohm transresistance.
+                arrays[f"sid_{label}"][index, step] = noise[:, :, index, spot, 1] ** 2 / WIDTH_UM
+                arrays[f"svg_{label}"][index, step] = noise[:, :, index, spot, 2] ** 2 * WIDTH_UM
+
+    if not np.all(arrays["cgg_w"] > 0):
+        raise TableError(f"{deck_name}: Cgg is not positive everywhere")
+    table = {name: value.astype(np.float32) for name, value in arrays.items()}
+    table.update({
+        "l": np.array(lengths), "vsb": np.array(chosen.vsb), "vds": VDS.copy(), "vgs": VGS.copy(),
+        "noise_vds": NOISE_VDS.copy(), "noise_vgs": NOISE_VGS.copy(),
+    })
+    table.update({key: np.array(value) for key, value in metadata.items()})
+    table["temperature"] = np.array(float(temperature))
+    table["kelvin"] = np.array(kelvin)
+    return table
+
+
+def write_table(path, arrays):
+    """Writes the archive under a temporary name and renames it, so no partial table is left."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.partial")
+    try:
+        with open(temporary, "wb") as file:
+            np.savez_compressed(file, **arrays)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def build(device_names=None, corners=None, temperatures=None, out=Path("build/tables"), jobs=None,
+          kit=KIT, lengths=None, work=Path("build/spice/tables"), progress=None, command=None):
+    """Sweeps the chosen devices, corners and temperatures and writes one table for each.
+
+    Every input is checked before ngspice starts, and a failed deck raises before its table is
+    written. Returns the paths written.
+    """
+    chosen = [device(name) for name in (device_names or list(DEVICES))]
+    corners = list(corners or CORNERS)
+    for corner in corners:
+        if corner not in CORNERS:
+            raise TableError(f"unknown corner '{corner}', known: {', '.join(CORNERS)}")
+    temperatures = list(temperatures or TEMPERATURES)
+    for temperature in temperatures:
+        if not float(temperature).is_integer():
+            raise TableError(f"temperature {temperature} C: the tables are kept at whole degrees")
+    temperatures = [int(temperature) for temperature in temperatures]
+    plan = []
+    for part in chosen:
+        part_lengths = _lengths(part, lengths)
+        for corner in corners:
+            for temperature in temperatures:
+                plan.append((part, corner, temperature, part_lengths))
+    decks = {}
+    for part, corner, temperature, part_lengths in plan:
+        deck = sweep_deck(part, corner, temperature, part_lengths, kit)
+        decks[deck.name] = (deck, part, corner, temperature, part_lengths)
+    version = spice.version()
+    command = command or " ".join(["crasize"] + [shlex.quote(argument) for argument in sys.argv[1:]])
+
+    written = []
+    for deck, result in spice.each([entry[0] for entry in decks.values()], jobs=jobs, work=work):
+        _, part, corner, temperature, part_lengths = decks[deck.name]
+        metadata = {"device": part.name, "kit": kit, "corner": corner, "ngspice": version,
+                    "width_um": WIDTH_UM, "fingers": FINGERS, "command": command}
+        arrays = assemble(part, corner, temperature, part_lengths, result, metadata)
+        path = Path(out) / table_name(part.name, corner, temperature)
+        write_table(path, arrays)
+        written.append(path)
+        if progress is not None:
+            progress(path)
+    return sorted(written)
+
+
+class Table:
+    """One device's table at one corner and temperature."""
+
+    def __init__(self, arrays, source="table"):
+        self.source = str(source)
+        missing = [key for key in (*AXES, *QUANTITIES, *NOISE_QUANTITIES, *METADATA, "kelvin") if key not in arrays]
+        if missing:
+            raise TableError(f"{self.source}: no {', '.join(missing)}")
+        self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
+        for axis, values in self.axes.items():
+            if values.ndim != 1 or len(values) == 0 or np.any(np.diff(values) <= 0):
+                raise TableError(f"{self.source}: axis {axis} is not an increasing list")
+        self.data = {name: np.asarray(arrays[name], dtype=float) for name in (*QUANTITIES, *NOISE_QUANTITIES)}
+        shape = tuple(len(self.axes[axis]) for axis in ("l", "vsb", "vds", "vgs"))
+        noise_shape = tuple(len(self.axes[axis]) for axis in ("l", "vsb", "noise_vds", "noise_vgs"))
+        for name, values in self.data.items():
+            expected = noise_shape if name in NOISE_QUANTITIES else shape
+            if values.shape != expected:
+                raise TableError(f"{self.source}: {name} has shape {values.shape}, the axes give {expected}")
+        self.noise_index = []
+        for axis in ("vds", "vgs"):
+            fine, coarse = self.axes[axis], self.axes[f"noise_{axis}"]
+            index = np.searchsorted(fine, coarse - 1e-9)
+            if np.any(index >= len(fine)) or not np.allclose(fine[np.minimum(index, len(fine) - 1)], coarse, atol=1e-9):
+                raise TableError(f"{self.source}: the noise grid's {axis} is not on the sweep's grid")
+            self.noise_index.append(index)
+        self.meta = {key: arrays[key].item() if hasattr(arrays[key], "item") else arrays[key] for key in METADATA}
+        self.device = str(self.meta["device"])
+        self.corner = str(self.meta["corner"])
+        self.temperature = float(self.meta["temperature"])
+        self.kelvin = float(np.asarray(arrays["kelvin"]))
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no such table")
+        try:
+            with np.load(path, allow_pickle=False) as archive:
+                arrays = {key: archive[key] for key in archive.files}
+        except Exception as error:
+            raise TableError(f"{path}: not a readable table ({type(error).__name__}: {error})") from None
+        return cls(arrays, path)
+
+    def lookup(self, name, gm_id, l, vds, vsb=0.0):
+        """name at the given gm/ID, length (um), VDS and VSB (V, magnitudes for a pfet).
+
+        Along VGS, gm/ID is followed from its peak upwards, and the quantity is interpolated linearly
+        in the logarithm of the current density between the two grid points that bracket gm_id.
+        Between lengths, drain and bulk voltages it is interpolated linearly. A point outside the
+        table raises TableError.
+        """
+        if name != "vgs" and name not in self.data:
+            raise TableError(f"{self.source}: no quantity '{name}'")
+        noise = name in NOISE_QUANTITIES
+        vds_axis = self.axes["noise_vds" if noise else "vds"]
+        where = f"{self.source}: {name} at gm/ID = {gm_id:g}, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        brackets = [
+            _bracket(self.axes["l"], l, f"{where}: L is outside the table"),
+            _bracket(self.axes["vsb"], vsb, f"{where}: VSB is outside the table"),
+            _bracket(vds_axis, vds, f"{where}: VDS is outside the table"),
+        ]
+        total = 0.0
+        for length_index, length_weight in brackets[0]:
+            for bulk_index, bulk_weight in brackets[1]:
+                for drain_index, drain_weight in brackets[2]:
+                    weight = length_weight * bulk_weight * drain_weight
+                    if weight == 0:
+                        continue
+                    value = self._curve(name, noise, length_index, bulk_index, drain_index, gm_id, where)
+                    total += weight * value
+        return float(total)
+
+    def _curve(self, name, noise, length_index, bulk_index, drain_index, gm_id, where):
+        if noise:
+            vds_index, vgs_index = self.noise_index
+            fine_drain = vds_index[drain_index]
+            ratio = self.data["gm_id"][length_index, bulk_index, fine_drain, vgs_index]
+            density = self.data["id_w"][length_index, bulk_index, fine_drain, vgs_index]
+            gate = self.axes["noise_vgs"]
+        else:
+            ratio = self.data["gm_id"][length_index, bulk_index, drain_index]
+            density = self.data["id_w"][length_index, bulk_index, drain_index]
+            gate = self.axes["vgs"]
+        values = gate if name == "vgs" else self.data[name][length_index, bulk_index, drain_index]
+
+        valid = np.isfinite(ratio) & (density > 0) & np.isfinite(values)
+        if name in LOGARITHMIC:
+            valid &= values > 0
+        if not np.any(valid):
+            raise TableError(f"{where}: no valid point on this curve")
+        peak = int(np.nanargmax(np.where(valid, ratio, -np.inf)))
+        end = peak
+        while end + 1 < len(ratio) and valid[end + 1]:
+            end += 1
+        ratio, values, density = ratio[peak:end + 1], values[peak:end + 1], density[peak:end + 1]
+        if not ratio.min() <= gm_id <= ratio[0]:
+            raise TableError(f"{where}: gm/ID is outside the table, {ratio.min():.3g} to {ratio[0]:.3g} 1/V here")
+        if len(ratio) == 1:
+            return float(values[0])
+        index = int(np.argmax(ratio[1:] <= gm_id))
+        high, low = ratio[index], ratio[index + 1]
+        step = 0.0 if high == low else (high - gm_id) / (high - low)
+        if name in LOGARITHMIC:
+            return float(math.exp(math.log(values[index]) + step * (math.log(values[index + 1]) - math.log(values[index]))))
+        # Linear in log(ID/W), which is itself linear in gm/ID on each step
+        return float(values[index] + step * (values[index + 1] - values[index]))
+
+
+def _bracket(axis, value, message):
+    """The grid points around value with their linear weights."""
+    if not math.isfinite(value) or value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
+        raise TableError(f"{message}, {axis[0]:g} to {axis[-1]:g}")
+    if len(axis) == 1:
+        return [(0, 1.0)]
+    index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+    weight = float(np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0))
+    return [(index, 1.0 - weight), (index + 1, weight)]

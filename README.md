@@ -14,11 +14,18 @@ Set up and pass the tests, which is what CI runs:
 
 `make test` runs pytest, builds every netlist and layout from source, runs `signoff run signoff/lna.toml` whole and prints `signoff/pending`.
 
+The gm/ID tables that sizing reads are built apart, since CI does not need them:
+
+    make tables
+
+`make plots` draws them into `build/plots/`. How they are made and checked is described in `doc/tables.md`.
+
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | ngspice | every simulation, with the kit's models under `$PDK_ROOT/sky130A` |
+| NumPy, tqdm, Matplotlib | tables, progress bars, plots |
 | Magic | layout generation, DRC, extraction |
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck |

@@ -1,0 +1,90 @@
+# Device tables
+
+crasize sizes from gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt that it builds itself from ngspice sweeps of the kit's models. This note describes how the tables are made, what they hold, how they are looked up and what they cost to build.
+
+## Sweeps
+
+One ngspice deck makes one table, for one device at one corner and one temperature. The deck holds every length as its own instance, 10 um wide in two 5 um fingers, on shared gate, drain and bulk sources. Each drain has a 0 V sense source and a 1 Ohm current-controlled voltage source for `.noise`. At each VSB the deck runs a nested `.dc`, VGS inside VDS, and reads the operating point of every instance through its `@m` vectors. It then runs `.noise` at 1 and 10 MHz for every instance at each point of a coarser grid. A pfet is swept with its source at ground and negative gate, drain and bulk-to-source voltages, and its table is kept in magnitudes (VSG, VSD, VBS).
+
+| Axis | nfet_01v8_lvt | pfet_01v8_lvt |
+|---|---|---|
+| L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 | 0.35, 0.5, 0.75, 1, 2, 4 |
+| VSB (V) | 0, 0.2, 0.4, 0.6 | 0, 0.2, 0.4 |
+| VGS (V) | 0 to 1.2 in 10 mV steps | same |
+| VDS (V) | 0 to 1.2 in 25 mV steps | same |
+| VGS for noise (V) | 0 to 1.2 in 50 mV steps | same |
+| VDS for noise (V) | 0.1 to 1.2 in 100 mV steps | same |
+| Corners | tt, ss, ff, sf, fs | same |
+| Temperature (C) | -40, 27, 120 | same |
+
+The decks load the kit's combined model library, `libs.tech/combined/sky130.lib.spice`, at the corner's section, and set `gmin` to 1e-15 S because the default 1 pS is more than a device conducts in weak inversion. The sweep devices carry no diffusion areas, as in the schematic netlist, so Cdb holds no area junction.
+
+The decks are run by `crasize/spice.py`, one ngspice process with one thread a deck, each worker in its own run folder under `build/spice/`. A deck that exits non-zero, prints an error, or leaves an output missing, short, garbled or not finite stops the build with an error that names the deck. A table is written under a temporary name and renamed when whole.
+
+## Quantities
+
+Each table is a compressed NumPy archive in `build/tables/`, named like `nfet_01v8_lvt_ss_m40.npz`. It holds its axes, the device, kit, corner, temperature, ngspice version, sweep width and finger count, and the command that made it. Every quantity is an array over L, VSB, VDS and VGS (or the noise grid's VDS and VGS), normalised by the total width W.
+
+| Name | Quantity | Unit | From the kit's operating point |
+|---|---|---|---|
+| `id_w` | ID/W | A/um | `id` |
+| `gm_id` | gm/ID | 1/V | `gm` |
+| `gds_id` | gds/ID | 1/V | `gds` |
+| `gmb_id` | gmb/ID | 1/V | `gmbs` |
+| `vt` | threshold voltage | V | `vth` |
+| `cgg_w` | Cgg/W | F/um | `cgg` + `cgso` + `cgdo` + `cgbo` |
+| `cgs_w` | Cgs/W | F/um | -`cgs` + `cgso` |
+| `cgd_w` | Cgd/W | F/um | -`cgd` + `cgdo` |
+| `cdb_w` | Cdb/W | F/um | `cdd` + `cgdo` + `capbd` less Cgd |
+| `ft` | gm/(2 pi Cgg) | Hz | |
+| `sid_1mhz`, `sid_10mhz` | drain noise current density over W | A²/Hz/um | `.noise` output |
+| `svg_1mhz`, `svg_10mhz` | input-referred noise voltage density times W | V²um/Hz | `.noise` input-referred |
+
+The intrinsic capacitances that the kit reports (`cgg`, `cgs`, `cgd`) leave out the overlap capacitances, which the kit reports apart. We add them back, and an `.ac` of the gate current agrees within 1%.
+
+## Lookup
+
+`Table.lookup(name, gm_id, l, vds, vsb)` takes gm/ID as the independent variable, as in the gm/ID starter kit. Along VGS it follows gm/ID down from its peak, finds the two grid points that bracket the requested value, and interpolates linearly in the logarithm of the current density between them. ID/W and the noise densities are interpolated as logarithms. Between lengths, drain voltages and bulk voltages the lookup is linear. A point outside the table raises an error and is never extrapolated. The name `vgs` gives the gate voltage at that gm/ID.
+
+At 120 C the weak-inversion end of the table is cut by the VGS grid, which starts at 0 V. At VSB = 0, VDS = 0.6 V and L = 0.5 um, the largest gm/ID in the table is then 21.8/V for the nfet at tt and 15.2/V for the pfet at fs, where at -40 C they reach 36.9/V and 35.3/V. A size that needs more at 120 C is refused by the lookup.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `crasize tables` or `make tables` | every table, into `build/tables/` |
+| `crasize tables --device D --corner C --temp T --length L --jobs N` | a part of the set, each option repeatable |
+| `crasize plot tables` or `make plots` | gm/ID against ID/W, fT against gm/ID and gm/gds against gm/ID for both devices at the three temperatures, into `build/plots/` |
+| `make test-tables` | the two small tables that the tests read, `tests/cases/tables/`, at L = 0.5 um, tt and 27 C |
+
+CI builds no full table set. The tests read the committed small tables, and one test builds a two-length nfet table of its own.
+
+## Checks
+
+Each quantity of both committed tables is held to a second simulation of the same device at a bias off the grid (VDS halfway between grid points, VSB = 0.1 V and the VGS that the lookup gives for the requested gm/ID). That simulation is written apart from the sweep deck. It takes ID from the drain source's current, gm, gds and gmb from differences of 1 mV, the capacitances from the imaginary part of the gate and drain currents in `.ac`, and the noise from its own `.noise` run. The test allows 1 to 5% depending on the quantity. Run through the test's own helpers at its two points, the largest difference was 0.9% for the nfet (ID/W) and 1.4% for the pfet (noise current at 10 MHz).
+
+In weak inversion the table's gm/ID is held to the hand limit 1/(n UT), with n read from the slope of log ID against VGS in the same table. A second test builds a table at L = 0.5 and 0.75 um and holds a lookup at L = 0.6 um to a direct simulation. There ID/W, which goes about as 1/L, comes out 2.6% high from the straight line between the two lengths, and gm/ID and Cgg/W within 1.6%.
+
+## Noise of the two devices
+
+The excess noise factor gamma = Sid/(4kT gm), from the full table set built by `make tables` on this machine at VDS = 0.4 V and VSB = 0, shows the nfet's drain noise at about 2.4 times the pfet's at the same gm/ID. The figures are at 10 MHz, with 1 MHz in brackets where flicker noise adds.
+
+| Device | L (um) | gm/ID (1/V) | tt, 27 C | fs, 120 C | ss, 120 C |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.35 | 14 | 1.72 (1.89) | 1.80 (1.88) | 1.76 (1.83) |
+| nfet_01v8_lvt | 1 | 14 | 1.75 (1.79) | 1.77 (1.78) | 1.75 (1.77) |
+| pfet_01v8_lvt | 0.5 | 14 | 0.77 (0.90) | 0.74 (0.78) | 0.74 (0.80) |
+| pfet_01v8_lvt | 1 | 14 | 0.76 (0.80) | 0.72 (0.73) | 0.72 (0.73) |
+
+## Build time
+
+The full set is 30 tables of 213,444 bias points (nfet) or 106,722 (pfet) each, 152 MB in all. Measured with `/usr/bin/time` on this 8-core machine, `crasize tables --jobs 8` took 63 s of wall time, and `taskset -c 0,1 crasize tables --jobs 2` took 164 s. One deck spends about 4.5 s loading the kit's models, as a lone `.op` of one device takes, and about 6 s in its sweeps.
+
+`bench/tables_speed.py` builds the nfet table at tt and 27 C twice in one run: by the batched sweep, and by one deck for each length and VSB whose control loop runs one `.op` at each bias point. Both use the same `.noise` loop and the same workers, and the two tables agree within a relative 3e-5 wherever ID/W exceeds 1 fA/um.
+
+| Workers | Batched sweep | One `.op` a point | Wall-time ratio | ngspice CPU ratio |
+|---|---|---|---|---|
+| 8 (`python3 bench/tables_speed.py`) | 11.8 s | 33.2 s | 2.8 | 22 |
+| 2 (`taskset -c 0,1 python3 bench/tables_speed.py --jobs 2`) | 11.9 s | 103.8 s | 8.8 | 19 |
+
+The batched table is one deck, so it runs on one core whatever the worker count, while the loop spreads its 36 decks over the workers. The CPU ratio is the cost that matters for a full build. A loop that started one ngspice process for each point would also pay the 4.5 s model load at every one of the 213,444 points, and was not run.

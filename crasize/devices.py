@@ -345,7 +345,7 @@ class Table:
     def lookup(self, name, gm_id, l, vds, vsb=0.0):
         """name at the given gm/ID, length (um), VDS and VSB (V, magnitudes for a pfet).
 
-        Along VGS, gm/ID is followed from its peak upwards, and the quantity is interpolated linearly
+        Along VGS, gm/ID is followed from its peak towards strong inversion, and the quantity is interpolated linearly
         in the logarithm of the current density between the two grid points that bracket gm_id.
         Between lengths, drain and bulk voltages it is interpolated linearly. A point outside the
         table raises TableError.
@@ -393,7 +393,7 @@ class Table:
         end = peak
         while end + 1 < len(ratio) and valid[end + 1]:
             end += 1
-        ratio, values, density = ratio[peak:end + 1], values[peak:end + 1], density[peak:end + 1]
+        ratio, values = ratio[peak:end + 1], values[peak:end + 1]
         if not ratio.min() <= gm_id <= ratio[0]:
             raise TableError(f"{where}: gm/ID is outside the table, {ratio.min():.3g} to {ratio[0]:.3g} 1/V here")
         if len(ratio) == 1:

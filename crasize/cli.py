@@ -19,7 +19,8 @@ def main(argv=None):
     tables_parser.add_argument("--device", action="append", help="device, repeatable; default every device")
     tables_parser.add_argument("--corner", action="append", help="corner, repeatable; default every corner")
     tables_parser.add_argument("--temp", action="append", type=float, help="temperature in C, repeatable")
-    tables_parser.add_argument("--length", action="append", type=float, help="L in um, repeatable; default the full list")
+    tables_parser.add_argument("--length", action="append", type=float,
+                               help="L in um, repeatable; default the full list")
     tables_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
     tables_parser.add_argument("--kit", default=devices.KIT)
     tables_parser.add_argument("--out", default="build/tables")
@@ -54,12 +55,10 @@ def main(argv=None):
 def build_tables(arguments):
     from tqdm import tqdm
 
-    count = (len(arguments.device or devices.DEVICES) * len(arguments.corner or devices.CORNERS)
-             * len(arguments.temp or devices.TEMPERATURES))
-    with tqdm(total=count, unit="table", desc="sweeps", file=sys.stderr) as bar:
-        return devices.build(arguments.device, arguments.corner, arguments.temp, out=Path(arguments.out),
-                             jobs=arguments.jobs, kit=arguments.kit, lengths=arguments.length,
-                             progress=lambda name: bar.update())
+    sweeps = devices.plan(arguments.device, arguments.corner, arguments.temp, arguments.kit, arguments.length)
+    with tqdm(total=len(sweeps), unit="table", desc="sweeps", file=sys.stderr) as bar:
+        return devices.run_sweeps(sweeps, out=Path(arguments.out), jobs=arguments.jobs,
+                                  progress=lambda path: bar.update())
 
 
 if __name__ == "__main__":

@@ -61,7 +61,8 @@ class Device:
 
 # The pfet bins of the kit start at L = 0.35 um.
 DEVICES = {
-    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4, 0.6)),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0),
+                            (0.0, 0.2, 0.4, 0.6)),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4)),
 }
 
@@ -254,13 +255,18 @@ def write_table(path, arrays):
         temporary.unlink(missing_ok=True)
 
 
-def build(device_names=None, corners=None, temperatures=None, out=Path("build/tables"), jobs=None,
-          kit=KIT, lengths=None, work=Path("build/spice/tables"), progress=None, command=None):
-    """Sweeps the chosen devices, corners and temperatures and writes one table for each.
+@dataclass
+class Sweep:
+    deck: spice.Deck
+    device: Device
+    corner: str
+    temperature: int
+    lengths: tuple
+    kit: str
 
-    Every input is checked before ngspice starts, and a failed deck raises before its table is
-    written. Returns the paths written.
-    """
+
+def plan(device_names=None, corners=None, temperatures=None, kit=KIT, lengths=None):
+    """The sweeps of the chosen devices, corners and temperatures, every input checked."""
     chosen = [device(name) for name in (device_names or list(DEVICES))]
     corners = list(corners or CORNERS)
     for corner in corners:
@@ -270,32 +276,43 @@ def build(device_names=None, corners=None, temperatures=None, out=Path("build/ta
     for temperature in temperatures:
         if not float(temperature).is_integer():
             raise TableError(f"temperature {temperature} C: the tables are kept at whole degrees")
-    temperatures = [int(temperature) for temperature in temperatures]
-    plan = []
+    sweeps = {}
     for part in chosen:
         part_lengths = _lengths(part, lengths)
         for corner in corners:
-            for temperature in temperatures:
-                plan.append((part, corner, temperature, part_lengths))
-    decks = {}
-    for part, corner, temperature, part_lengths in plan:
-        deck = sweep_deck(part, corner, temperature, part_lengths, kit)
-        decks[deck.name] = (deck, part, corner, temperature, part_lengths)
+            for temperature in (int(value) for value in temperatures):
+                deck = sweep_deck(part, corner, temperature, part_lengths, kit)
+                sweeps[deck.name] = Sweep(deck, part, corner, temperature, part_lengths, kit)
+    return list(sweeps.values())
+
+
+def run_sweeps(sweeps, out=Path("build/tables"), jobs=None, work=Path("build/spice/tables"), progress=None,
+               command=None):
+    """Runs the sweeps and writes one table for each as its deck finishes. Returns the paths written.
+
+    A failed deck raises before its table is written.
+    """
     version = spice.version()
     command = command or " ".join(["crasize"] + [shlex.quote(argument) for argument in sys.argv[1:]])
-
+    by_name = {entry.deck.name: entry for entry in sweeps}
     written = []
-    for deck, result in spice.each([entry[0] for entry in decks.values()], jobs=jobs, work=work):
-        _, part, corner, temperature, part_lengths = decks[deck.name]
-        metadata = {"device": part.name, "kit": kit, "corner": corner, "ngspice": version,
+    for deck, result in spice.each([entry.deck for entry in sweeps], jobs=jobs, work=work):
+        entry = by_name[deck.name]
+        metadata = {"device": entry.device.name, "kit": entry.kit, "corner": entry.corner, "ngspice": version,
                     "width_um": WIDTH_UM, "fingers": FINGERS, "command": command}
-        arrays = assemble(part, corner, temperature, part_lengths, result, metadata)
-        path = Path(out) / table_name(part.name, corner, temperature)
+        arrays = assemble(entry.device, entry.corner, entry.temperature, entry.lengths, result, metadata)
+        path = Path(out) / table_name(entry.device.name, entry.corner, entry.temperature)
         write_table(path, arrays)
         written.append(path)
         if progress is not None:
             progress(path)
     return sorted(written)
+
+
+def build(device_names=None, corners=None, temperatures=None, out=Path("build/tables"), jobs=None,
+          kit=KIT, lengths=None, work=Path("build/spice/tables"), command=None):
+    """Plans the sweeps and runs them."""
+    return run_sweeps(plan(device_names, corners, temperatures, kit, lengths), out, jobs, work, command=command)
 
 
 class Table:
@@ -402,7 +419,8 @@ class Table:
         high, low = ratio[index], ratio[index + 1]
         step = 0.0 if high == low else (high - gm_id) / (high - low)
         if name in LOGARITHMIC:
-            return float(math.exp(math.log(values[index]) + step * (math.log(values[index + 1]) - math.log(values[index]))))
+            first, second = math.log(values[index]), math.log(values[index + 1])
+            return float(math.exp(first + step * (second - first)))
         # Linear in log(ID/W), which is itself linear in gm/ID on each step
         return float(values[index] + step * (values[index + 1] - values[index]))
 

@@ -87,4 +87,4 @@ The full set is 30 tables of 213,444 bias points (nfet) or 106,722 (pfet) each, 
 | 8 (`python3 bench/tables_speed.py`) | 11.8 s | 33.2 s | 2.8 | 22 |
 | 2 (`taskset -c 0,1 python3 bench/tables_speed.py --jobs 2`) | 11.9 s | 103.8 s | 8.8 | 19 |
 
-The batched table is one deck, so it runs on one core whatever the worker count, while the loop spreads its 36 decks over the workers. The CPU ratio is the cost that matters for a full build. A loop that started one ngspice process for each point would also pay the 4.5 s model load at every one of the 213,444 points, and was not run.
+Repeated runs on 8 workers have given 11.8 to 15.6 s for the batched sweep, so the wall-time figures are good to about a third. The batched table is one deck, so it runs on one core whatever the worker count, while the loop spreads its 36 decks over the workers. The CPU ratio is the cost that matters for a full build. A loop that started one ngspice process for each point would also pay the 4.5 s model load at every one of the 213,444 points, and was not run.

@@ -37,8 +37,13 @@ def tables(directory="build/tables", corner="tt", out="build/plots"):
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name in devices.DEVICES:
-        loaded = [devices.Table.load(directory / devices.table_name(name, corner, temperature))
-                  for temperature in devices.TEMPERATURES]
+        loaded = []
+        for temperature in devices.TEMPERATURES:
+            table = devices.Table.load(directory / devices.table_name(name, corner, temperature))
+            if (table.device, table.corner, table.temperature) != (name, corner, temperature):
+                raise devices.TableError(f"{table.source}: holds {table.device} at {table.corner}, "
+                                         f"{table.temperature:g} C, not what its name says")
+            loaded.append(table)
         for figure_name, x_label, y_label in FIGURES:
             figure = Figure(figsize=(5 * len(loaded), 4))
             panels = figure.subplots(1, len(loaded), sharey=True)

@@ -356,6 +356,16 @@ def test_plots_are_drawn_for_each_device_and_figure(tmp_path):
     assert all((tmp_path / "plots" / name).stat().st_size > 10000 for name in drawn)
 
 
+def test_a_table_under_another_name_is_not_plotted(tmp_path, capsys):
+    tables = tmp_path / "tables"
+    for name in devices.DEVICES:
+        for temperature in devices.TEMPERATURES:
+            devices.write_table(tables / devices.table_name(name, "tt", temperature),
+                                arrays_of(CASES / f"{name}_tt_27.npz"))
+    assert cli.main(["plot", "tables", "--tables", str(tables), "--out", str(tmp_path / "plots")]) == 1
+    assert "not what its name says" in capsys.readouterr().err
+
+
 def test_plots_without_tables_fail(tmp_path, capsys):
     assert cli.main(["plot", "tables", "--tables", str(tmp_path), "--out", str(tmp_path / "plots")]) == 1
     assert "no such table" in capsys.readouterr().err

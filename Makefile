@@ -1,7 +1,7 @@
 PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlist layout signoff test clean tables plots test-tables
+.PHONY: netlist layout signoff test clean tables plots test-tables model compare agreement
 
 netlist: build/lna/lna.spice
 
@@ -16,7 +16,7 @@ build/lna/lna.gds: designs/lna/sizes.toml $(wildcard designs/lna/layout/*.tcl)
 	magic -dnull -noconsole -rcfile $(MAGICRC) designs/lna/layout/lna.tcl < /dev/null > build/lna/layout.log 2>&1 || (tail -30 build/lna/layout.log; exit 1)
 	test -s $@ || (grep -A30 '^layout:' build/lna/layout.log; exit 1)
 
-# The full set of gm/ID tables, which CI does not build
+# The full set of gm/ID tables, which the model reads
 tables:
 	$(PYTHON) -m crasize tables
 
@@ -27,12 +27,24 @@ plots:
 test-tables:
 	$(PYTHON) -m crasize tables --device nfet_01v8_lvt --device pfet_01v8_lvt --corner tt --temp 27 --length 0.5 --out tests/cases/tables
 
+# The model's predictions at every point of the specification, and its saturation check
+model:
+	$(PYTHON) -m crasize model lna --pending signoff/pending
+
+# The model held to ngspice within a factor of 2 at tt and 27 C
+compare: netlist
+	$(PYTHON) -m crasize compare lna
+
+agreement: netlist
+	$(PYTHON) -m crasize compare lna --doc doc/agreement.md
+
 signoff: netlist layout
 	signoff run signoff/lna.toml
 
 test:
 	$(PYTHON) -m pytest -q
-	$(MAKE) netlist layout
+	$(MAKE) netlist layout tables
+	$(MAKE) model compare
 	signoff run signoff/lna.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -36,7 +36,8 @@ def loop_deck(chosen, corner, temperature, length, step, vsb, kit):
     noise, noise_output = devices.noise_control(chosen, 1, step)
     control += noise + [".endc", ".end"]
     output = spice.Output("op.txt", len(devices.VGS) * len(devices.VDS))
-    return spice.Deck(f"{length:g}_{step}", "\n".join(lines + control) + "\n", [output, noise_output])
+    return spice.Deck(f"{length:g}_{step}", "\n".join(lines + control) + "\n", [output, noise_output],
+                      devices.spinit())
 
 
 def merged(chosen, lengths, results):

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from crasize import devices, spice
-from crasize.lna import netlist
+from crasize.lna import compare, model, netlist
 
 
 def main(argv=None):
@@ -31,6 +31,23 @@ def main(argv=None):
     plot_parser.add_argument("--corner", default="tt")
     plot_parser.add_argument("--out", default="build/plots")
 
+    model_parser = commands.add_parser("model", help="predict a block's figures and check its saturation margins")
+    model_parser.add_argument("block", choices=["lna"])
+    model_parser.add_argument("--corner", action="append", help="corner, repeatable; default every corner")
+    model_parser.add_argument("--temp", action="append", type=float, help="temperature in C, repeatable")
+    model_parser.add_argument("--tables", default="build/tables")
+    model_parser.add_argument("--sizes", default=str(netlist.DESIGN / "sizes.toml"))
+    model_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
+    model_parser.add_argument("--pending", help="pending list whose crasize:saturation rows hold failures open")
+
+    compare_parser = commands.add_parser("compare", help="hold a block's model to ngspice within a factor of 2")
+    compare_parser.add_argument("block", choices=["lna"])
+    compare_parser.add_argument("--tables", default="build/tables")
+    compare_parser.add_argument("--netlist", default="build/lna/lna.spice")
+    compare_parser.add_argument("--sizes", default=str(netlist.DESIGN / "sizes.toml"))
+    compare_parser.add_argument("--doc", help="write the generated agreement table here")
+    compare_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
+
     arguments = parser.parse_args(argv)
 
     try:
@@ -46,8 +63,64 @@ def main(argv=None):
 
             for path in plots.tables(arguments.tables, arguments.corner, arguments.out):
                 print(f"wrote {path}")
-    except (netlist.SizesError, devices.TableError, spice.SpiceError) as error:
+        elif arguments.command == "model":
+            return model_points(arguments)
+        elif arguments.command == "compare":
+            return compare_lna(arguments, argv)
+    except (netlist.SizesError, devices.TableError, spice.SpiceError, model.ModelError,
+            compare.CompareError) as error:
         print(f"crasize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def model_points(arguments):
+    """Predictions beside the limits at each point, and a failure for any device out of saturation
+    that no pending row holds open."""
+    every = model.points()
+    chosen = [at for at in every
+              if (not arguments.corner or at.corner in arguments.corner)
+              and (not arguments.temp or at.temperature in arguments.temp)]
+    if not chosen:
+        raise model.ModelError("no point of the specification matches the corners and temperatures given")
+    sizes = netlist.read_sizes(arguments.sizes)
+    decks = [model.elements_deck(sizes, at) for at in chosen]
+    results = spice.run(decks, jobs=arguments.jobs, work=Path("build/spice/model"))
+    bounds = model.limits()
+    failures = []
+    for deck, at in zip(decks, chosen):
+        prediction = model.predict(sizes, model.load_tables(arguments.tables, at),
+                                   model.read_elements(sizes, results[deck.name]), at)
+        shown = []
+        for figure, value in prediction.figures.items():
+            least, most = bounds.get(figure, (None, None))
+            limit = f" (at least {least:g})" if least is not None else f" (at most {most:g})" if most is not None else ""
+            shown.append(f"{figure} {value:.4g}{limit}")
+        device, margin = prediction.operating.saturation()[0]
+        print(f"{at.name}: " + ", ".join(shown) + f"; least saturation margin {device} {margin * 1e3:.0f} mV")
+        failures += model.saturation_failures(prediction)
+
+    rows = model.pending_rows(arguments.pending, "crasize:saturation:") if arguments.pending else []
+    failing, held, stale = model.sort_failures(failures, rows, complete=len(chosen) == len(every))
+    for key, message in held:
+        print(f"open, pending {key}: {message}")
+    for key, message in failing:
+        print(f"crasize: {message} ({key})", file=sys.stderr)
+    for row in stale:
+        print(f"crasize: nothing fails under the pending row {row}, which must be removed", file=sys.stderr)
+    return 1 if failing or stale else 0
+
+
+def compare_lna(arguments, argv):
+    result = compare.compare(arguments.tables, arguments.netlist, arguments.sizes, jobs=arguments.jobs)
+    print(compare.report(result))
+    if arguments.doc:
+        words = ["crasize"] + list(argv if argv is not None else sys.argv[1:])
+        path = Path(arguments.doc)
+        path.write_text(compare.document(result, " ".join(words)))
+        print(f"wrote {path}")
+    if not result.passed:
+        print(f"crasize: a figure lies outside a factor of {compare.FACTOR:g}", file=sys.stderr)
         return 1
     return 0
 

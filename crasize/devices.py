@@ -63,7 +63,7 @@ class Device:
 DEVICES = {
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0),
                             (0.0, 0.2, 0.4, 0.6)),
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4, 0.6)),
 }
 
 
@@ -82,6 +82,55 @@ def library(kit=KIT):
     if not path.is_file():
         raise TableError(f"no kit '{kit}' under PDK_ROOT={root} (no {path})")
     return path
+
+
+def models(process, res="typical", cap="typical", kit=KIT):
+    """The lines that load the kit's models at a process corner with resistors and capacitors at theirs.
+
+    The typical passives are the kit's own library section of that process. Other passives are
+    loaded as that section's files with the parameter files of the passive corner swapped in.
+    """
+    if process not in CORNERS:
+        raise TableError(f"unknown corner '{process}', known: {', '.join(CORNERS)}")
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in ("typical", "high", "low"):
+            raise TableError(f"{kind} corner '{value}' is none of typical, high, low")
+    path = library(kit)
+    if res == cap == "typical":
+        return [f".lib {path} {process}"]
+    root = path.parent
+    parameter = {"typical": "nom", "high": "high", "low": "low"}
+    lines = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                            "process_mc_factor=1", "mismatch_factor=1")]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameter[res]}.spice",
+             f"continuous/parameters_cap_{parameter[cap]}.spice"]
+    files += [f"continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    for name in files:
+        if not (root / name).is_file():
+            raise TableError(f"kit '{kit}' has no {root / name}")
+    return lines + [f".include {root / name}" for name in files]
+
+
+def spinit(kit=KIT):
+    """The kit's own ngspice settings, which every deck of its models must run under.
+
+    The sky130 models read nf differently without ngbehavior=hsa: a 45-finger pfet then carries
+    5 to 20% less current than in the kit's own mode, which is the mode signoff simulates in.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TableError("PDK_ROOT is not set")
+    path = Path(root) / kit / "libs.tech" / "ngspice" / "spinit"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise TableError(f"no ngspice settings of kit '{kit}' under PDK_ROOT={root} (no {path})") from None
+    settings = tuple(line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*"))
+    if not any("ngbehavior" in line for line in settings):
+        raise TableError(f"{path}: sets no ngbehavior")
+    return settings
 
 
 def table_name(device_name, corner, temperature):
@@ -178,7 +227,7 @@ def sweep_deck(chosen, corner, temperature, lengths, kit=KIT):
         outputs += [spice.Output(f"dc{step}.txt", len(VGS) * len(VDS), ("v-sweep",) + tuple(saved)), noise_output]
     control += [".endc", ".end"]
     name = table_name(chosen.name, corner, temperature).removesuffix(".npz")
-    return spice.Deck(name, "\n".join(lines + control) + "\n", outputs)
+    return spice.Deck(name, "\n".join(lines + control) + "\n", outputs, spinit(kit))
 
 
 # Tables
@@ -204,8 +253,9 @@ def assemble(chosen, corner, temperature, lengths, result, metadata):
             values = {parameter: data[:, column + number].reshape(len(VDS), len(VGS))
                       for number, parameter in enumerate(PARAMETERS)}
             current = np.abs(values["id"])
+            # A current below 1e-24 A is the solver's residue, and its ratios would overflow float32.
             with np.errstate(divide="ignore", invalid="ignore"):
-                per_current = np.where(current > 0, 1 / current, np.nan)
+                per_current = np.where(current > 1e-24, 1 / current, np.nan)
             cgg = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
             cgd = -values["cgd"] + values["cgdo"]
             arrays["id_w"][index, step] = current / WIDTH_UM
@@ -387,6 +437,67 @@ class Table:
                     value = self._curve(name, noise, length_index, bulk_index, drain_index, gm_id, where)
                     total += weight * value
         return float(total)
+
+    def at_bias(self, name, vgs, l, vds, vsb=0.0):
+        """name at a bias point (V, magnitudes for a pfet) and length (um).
+
+        Interpolated linearly along every axis, in the logarithm for current density and noise.
+        Noise quantities come from their coarser grid. A point outside the table raises TableError.
+        """
+        if name not in self.data:
+            raise TableError(f"{self.source}: no quantity '{name}'")
+        noise = name in NOISE_QUANTITIES
+        prefix = "noise_" if noise else ""
+        where = f"{self.source}: {name} at VGS = {vgs:g} V, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        brackets = [
+            _bracket(self.axes["l"], l, f"{where}: L is outside the table"),
+            _bracket(self.axes["vsb"], vsb, f"{where}: VSB is outside the table"),
+            _bracket(self.axes[prefix + "vds"], vds, f"{where}: VDS is outside the table"),
+            _bracket(self.axes[prefix + "vgs"], vgs, f"{where}: VGS is outside the table"),
+        ]
+        values = self.data[name]
+        logarithmic = name in LOGARITHMIC
+        total = 0.0
+        for length_index, length_weight in brackets[0]:
+            for bulk_index, bulk_weight in brackets[1]:
+                for drain_index, drain_weight in brackets[2]:
+                    for gate_index, gate_weight in brackets[3]:
+                        weight = length_weight * bulk_weight * drain_weight * gate_weight
+                        if weight == 0:
+                            continue
+                        value = float(values[length_index, bulk_index, drain_index, gate_index])
+                        if not math.isfinite(value) or (logarithmic and value <= 0):
+                            raise TableError(f"{where}: no valid value at the grid point next to it")
+                        total += weight * (math.log(value) if logarithmic else value)
+        return math.exp(total) if logarithmic else total
+
+    def gate_voltage(self, id_w, l, vds, vsb=0.0, diode=False):
+        """The VGS at which the current density is id_w (A/um); a diode has VDS = VGS.
+
+        Found by bisection, since the current density rises with VGS everywhere in the table.
+        """
+        gate = self.axes["vgs"]
+        where = f"{self.source}: ID/W = {id_w:g} A/um at L = {l:g} um, VSB = {vsb:g} V"
+
+        def density(vgs):
+            return self.at_bias("id_w", vgs, l, vgs if diode else vds, vsb)
+
+        if not math.isfinite(id_w) or id_w <= 0:
+            raise TableError(f"{where}: the current density must be positive")
+        low, high = gate[0], gate[-1]
+        if diode:
+            # A diode spans the drain axis too, from its first voltage with current.
+            drain = self.axes["vds"]
+            low, high = max(low, drain[drain > 0][0]), min(high, drain[-1])
+        if not density(low) <= id_w <= density(high):
+            raise TableError(f"{where}: outside the table's {density(low):.3g} to {density(high):.3g} A/um")
+        for _ in range(40):
+            middle = (low + high) / 2
+            if density(middle) < id_w:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
     def _curve(self, name, noise, length_index, bulk_index, drain_index, gm_id, where):
         if noise:

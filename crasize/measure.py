@@ -64,8 +64,11 @@ def read_vectors(path):
     rows = spice.numbers(lines[1:], len(names), path, MeasureError, first=2)
     if not rows:
         raise MeasureError(f"{path}: no data")
-    table = np.array(rows)
+    return named_vectors(names, np.array(rows))
 
+
+def named_vectors(names, table):
+    """The columns of a wrdata table by name, as read_vectors gives them."""
     vectors, column = {"scale": table[:, 0]}, 1
     while column < len(names):
         name = names[column].lower()

@@ -31,19 +31,24 @@ class Output:
     """A wrdata file that a deck writes.
 
     rows is the number of data rows it must hold, and header the vector names of its first line
-    when the deck sets wr_vecnames.
+    when the deck sets wr_vecnames. A named output has a first line of names that the deck does not
+    know in advance, and is read as {name: column}, the first column of each name.
     """
 
     file: str
     rows: int
     header: tuple = ()
+    named: bool = False
 
 
 @dataclass
 class Deck:
+    """A deck, the outputs it writes, and the .spiceinit lines that its models need."""
+
     name: str
     text: str
     outputs: list = field(default_factory=list)
+    init: tuple = ()
 
 
 def executable():
@@ -137,7 +142,7 @@ def _run_in(program, deck, folder):
         else:
             old.unlink()
     # ngspice reads .spiceinit from its working folder, so every deck runs on one thread.
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in (*deck.init, "set num_threads=1")))
     (folder / "deck.sp").write_text(deck.text)
 
     try:
@@ -164,6 +169,18 @@ def read_output(path, output, deck_name):
     if not text.endswith("\n"):
         raise SpiceError(f"{where}: truncated, its last line has no end")
     lines = text.splitlines()
+    if output.named:
+        names = lines[0].split() if lines else []
+        if not names:
+            raise SpiceError(f"{where}: no line of vector names")
+        rows = numbers(lines[1:], len(names), where, SpiceError, 2)
+        if len(rows) != output.rows:
+            raise SpiceError(f"{where}: {len(rows)} rows, the deck writes {output.rows}")
+        data = np.array(rows, dtype=float).reshape(len(rows), len(names))
+        columns = {}
+        for index, name in enumerate(names):
+            columns.setdefault(name.lower(), data[:, index])
+        return columns
     if output.header:
         names = tuple(lines[0].split()) if lines else ()
         if tuple(name.lower() for name in names) != tuple(name.lower() for name in output.header):

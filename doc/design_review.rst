@@ -19,17 +19,17 @@ First review
      - serious
      - A DC-coupled nfet pair at a ``vcm`` near 0.5 V leaves its tail between 0 and -0.08 V, and raising ``vcm`` starves the feedback device of gate drive.
      - The pfet pair is the DC-coupled input pair and the nfet pair is the AC-coupled boost pair. ``vcm`` is made from the bias branch and sat between 0.28 and 0.61 V over the 15 points after extraction, which left the pfet tail at least 0.2 V.
-     - Every spec row at the -40 C points in ``signoff run signoff/lna.toml``. The saturation check in crasize is not built yet (``crasize:equations``).
+     - Every spec row at the -40 C points in ``signoff run signoff/lna.toml``, and the saturation check of ``crasize model lna`` at all 15 points in CI. That check finds the pfet tail short of saturation at ss and sf, 120 C, where ``vcm`` is highest, and those two points stay pending (``crasize:saturation``).
    * - R2
      - serious
      - A single-ended tap of the first stage sees half the boosted transconductance and passes the tails' noise.
      - The second stage reads X and Y differentially. M5 on X feeds a 1:4 pfet mirror into ``out`` and M6 on Y pulls ``out`` down, so the tails and the common-mode loop cancel at the output.
-     - The ``ac`` and ``noise`` benches at 15 points. The model-against-simulation comparison is not built yet (``crasize:agreement``).
+     - The ``ac`` and ``noise`` benches at 15 points, and ``crasize compare lna`` in CI, whose model reads X and Y differentially and holds gain, band edges and noise to ngspice at tt and 27 C. In its noise breakdown the tails and bias mirrors stay under 1%.
    * - R3
      - serious
      - The input capacitance against the antenna's resistance and inductance sets the phase margin near the crossover, down to 17 degrees in hand models.
      - Cp across Rz, the PTAT reference current, and G near 15.
-     - The ``stb`` bench at 15 points and on 30 mismatch samples, reporting the least margin over every unity crossing.
+     - The ``stb`` bench at 15 points and on 30 mismatch samples, reporting the least margin over every unity crossing, and the phase margin of the loop model, which includes the antenna and Cin, held to the ``stb`` bench by ``crasize compare lna``.
    * - R4
      - serious
      - xhigh_po moves Rz Cf/(Ra Ca) from 0.61 to 1.52 over corners and temperature, which breaks the band at ss and -40 C.
@@ -39,7 +39,7 @@ First review
      - serious
      - The noise budget does not close at 120 C.
      - None in the first cut. The first-stage tail carries 22.5 times the reference, and both pairs share it.
-     - The ``noise`` bench at 15 points. The rows that are not met stay pending with their worst figures.
+     - The ``noise`` bench at 15 points, and the noise model held to ``.noise`` by ``crasize compare lna``. The rows that are not met stay pending with their worst figures.
    * - R6
      - serious
      - A pseudo-resistor node charges only a few mV in 1 ms at ss and -40 C.

@@ -131,3 +131,31 @@ def test_results_are_arrays_of_the_rows(tmp_path):
     data = spice.run([deck], work=tmp_path)["sweep"]["out.txt"]
     assert data.shape == (5, 2)
     assert np.allclose(data[:, 1], data[:, 0] / 2)
+
+
+def test_a_deck_init_goes_before_the_thread_setting(tmp_path):
+    deck = divider("init", "1k")
+    deck.init = ("set ngbehavior=hsa",)
+    spice.run([deck], jobs=1, work=tmp_path)
+    assert (tmp_path / "worker0" / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"
+
+
+def test_a_named_output_is_read_by_name(tmp_path):
+    path = tmp_path / "all.txt"
+    path.write_text(" frequency frequency onoise_a onoise_b\n 1e6 1e6 2e-9 3e-9\n 1e7 1e7 4e-9 5e-9\n")
+    columns = spice.read_output(path, spice.Output("all.txt", 2, named=True), "breakdown")
+    assert list(columns) == ["frequency", "onoise_a", "onoise_b"]
+    assert columns["onoise_b"] == pytest.approx([3e-9, 5e-9])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("\n", "no line of vector names"),
+    (" a b\n 1 2\n", "1 rows, the deck writes 2"),
+    (" a b\n 1 2\n 3\n", "line 3 has 1 columns"),
+    (" a b\n 1 2\n 3 x\n", "line 3 is not numbers"),
+])
+def test_a_short_or_garbled_named_output_fails(tmp_path, text, message):
+    path = tmp_path / "all.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_output(path, spice.Output("all.txt", 2, named=True), "breakdown")

@@ -66,7 +66,7 @@ def direct_deck(name, length, vgs, vds, vsb):
         ".endc", ".end",
     ]
     outputs = [spice.Output("op.txt", 1), spice.Output("ac.txt", 1), spice.Output("noise.txt", 2)]
-    return spice.Deck(f"direct_{name}", "\n".join(lines) + "\n", outputs), list(copies)
+    return spice.Deck(f"direct_{name}", "\n".join(lines) + "\n", outputs, devices.spinit()), list(copies)
 
 
 def direct(tmp_path, name, length, vgs, vds, vsb):
@@ -134,7 +134,7 @@ def test_lengths_are_interpolated_against_a_direct_simulation(tmp_path):
     assert list(table.axes["l"]) == [0.5, 0.75]
     vgs = table.lookup("vgs", 12.0, 0.6, 0.6, 0.0)
     simulated = direct(tmp_path, "nfet_01v8_lvt", 0.6, vgs, 0.6, 0.0)
-    # ID/W goes about as 1/L, which a straight line between the grid's lengths overstates by 2.6%.
+    # ID/W goes about as 1/L, which a straight line between the grid's lengths overstates by 1.6%.
     assert table.lookup("id_w", 12.0, 0.6, 0.6, 0.0) == pytest.approx(simulated["id_w"], rel=0.04)
     assert simulated["gm_id"] == pytest.approx(12.0, rel=0.03)
     assert table.lookup("cgg_w", 12.0, 0.6, 0.6, 0.0) == pytest.approx(simulated["cgg_w"], rel=0.02)
@@ -380,3 +380,94 @@ def test_a_table_is_renamed_into_place_only_when_whole(tmp_path, monkeypatch):
     with pytest.raises(OSError):
         devices.write_table(tmp_path / "table.npz", synthetic())
     assert list(tmp_path.iterdir()) == []
+
+
+# Lookups by bias
+
+def test_a_bias_lookup_is_log_linear_in_density_and_linear_elsewhere():
+    table = devices.Table(synthetic())
+    assert table.at_bias("id_w", 0.25, 0.5, 0.4) == pytest.approx(math.exp(2.5), rel=1e-9)
+    assert table.at_bias("gm_id", 0.25, 0.5, 0.4) == pytest.approx(17.5, rel=1e-9)
+    assert table.at_bias("cgg_w", 0.3, 0.75, 0.5) == pytest.approx((1 + 0.75 + 0.5) * 1e-15, rel=1e-9)
+
+
+def test_a_gate_voltage_is_found_for_a_current_density():
+    table = devices.Table(synthetic())
+    assert table.gate_voltage(math.exp(2.5), 0.5, 0.4) == pytest.approx(0.25, abs=1e-9)
+    # A diode's drain follows its gate, so the density is taken along the drain axis as well.
+    assert table.gate_voltage(math.exp(4.5), 0.5, 0.0, diode=True) == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("vgs, l, vds, vsb, message", [
+    (1.001, 0.5, 0.4, 0.0, "VGS is outside"),
+    (-0.001, 0.5, 0.4, 0.0, "VGS is outside"),
+    (0.5, 0.499, 0.4, 0.0, "L is outside"),
+    (0.5, 1.001, 0.4, 0.0, "L is outside"),
+    (0.5, 0.5, 0.199, 0.0, "VDS is outside"),
+    (0.5, 0.5, 0.801, 0.0, "VDS is outside"),
+    (0.5, 0.5, 0.4, 0.401, "VSB is outside"),
+    (float("nan"), 0.5, 0.4, 0.0, "VGS is outside"),
+])
+def test_a_bias_lookup_just_past_each_limit_fails(vgs, l, vds, vsb, message):
+    with pytest.raises(devices.TableError, match=message):
+        devices.Table(synthetic()).at_bias("id_w", vgs, l, vds, vsb)
+
+
+@pytest.mark.parametrize("density, diode", [
+    (math.exp(10) * 1.001, False), (math.exp(0) * 0.999, False), (math.exp(8) * 1.001, True), (math.exp(2) * 0.999, True),
+    (0.0, False), (float("nan"), False),
+])
+def test_a_density_outside_the_table_has_no_gate_voltage(density, diode):
+    with pytest.raises(devices.TableError, match="outside the table|must be positive"):
+        devices.Table(synthetic()).gate_voltage(density, 0.5, 0.4, diode=diode)
+
+
+def test_a_bias_lookup_next_to_a_point_without_current_fails():
+    arrays = synthetic()
+    arrays["id_w"][0, 0, 1, 3] = 0.0
+    with pytest.raises(devices.TableError, match="no valid value"):
+        devices.Table(arrays).at_bias("id_w", 0.35, 0.5, 0.4)
+
+
+@pytest.mark.parametrize("name, vgs, vds, vsb", [
+    ("nfet_01v8_lvt", 0.4537, 0.4625, 0.1),
+    ("pfet_01v8_lvt", 0.5263, 0.3375, 0.1),
+])
+def test_a_bias_lookup_off_the_grid_against_a_direct_simulation(tmp_path, name, vgs, vds, vsb):
+    table = committed(name)
+    simulated = direct(tmp_path, name, 0.5, vgs, vds, vsb)
+    for quantity, allowed in {"id_w": 0.03, "gm_id": 0.02, "gds_id": 0.03, "cgg_w": 0.03, "sid_1mhz": 0.05}.items():
+        assert table.at_bias(quantity, vgs, 0.5, vds, vsb) == pytest.approx(simulated[quantity], rel=allowed), quantity
+    assert table.gate_voltage(simulated["id_w"], 0.5, vds, vsb) == pytest.approx(vgs, abs=2e-3)
+
+
+# The kit's settings and corners
+
+def test_decks_run_under_the_kit_own_settings():
+    assert any(line.startswith("set ngbehavior") for line in devices.spinit())
+    deck = devices.sweep_deck(devices.device("nfet_01v8_lvt"), "tt", 27, (0.5,))
+    assert deck.init == devices.spinit()
+
+
+def test_a_kit_without_ngspice_settings_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(devices.TableError, match="no ngspice settings of kit 'nokit'"):
+        devices.spinit("nokit")
+
+
+def test_passive_corners_swap_only_the_parameter_files():
+    typical = devices.models("ss")
+    assert typical == [f"{devices.library()} ss".join([".lib ", ""])]
+    high = "\n".join(devices.models("ss", "high", "high"))
+    assert "parameters_fet_ss.spice" in high and "parameters_res_high.spice" in high
+    assert "parameters_cap_high.spice" in high and "res_high__cap_high.spice" in high
+
+
+@pytest.mark.parametrize("process, res, cap, message", [
+    ("nokit", "typical", "typical", "unknown corner 'nokit'"),
+    ("tt", "highest", "typical", "res corner 'highest'"),
+    ("tt", "typical", "", "cap corner ''"),
+])
+def test_an_unknown_corner_has_no_models(process, res, cap, message):
+    with pytest.raises(devices.TableError, match=message):
+        devices.models(process, res, cap)

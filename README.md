@@ -12,13 +12,13 @@ Set up and pass the tests, which is what CI runs:
 
     bash .ci/run
 
-`make test` runs pytest, builds every netlist and layout from source, runs `signoff run signoff/lna.toml` whole and prints `signoff/pending`.
+`make test` runs pytest, builds every netlist and layout from source, builds the gm/ID tables, runs the model's saturation check and its comparison with ngspice, runs `signoff run signoff/lna.toml` whole and prints `signoff/pending`.
 
-The gm/ID tables that sizing reads are built apart, since CI does not need them:
+The gm/ID tables are built alone with
 
     make tables
 
-`make plots` draws them into `build/plots/`. How they are made and checked is described in `doc/tables.md`.
+and `make plots` draws them into `build/plots/`. How they are made and checked is described in `doc/tables.md`. `make model` prints the model's predictions at every point of the specification with its saturation check, and `make compare` holds the model to ngspice. Both are described in `doc/model.md`.
 
 ## Tools
 

@@ -24,7 +24,7 @@ The second stage reads X and Y differentially. M6 on Y pulls `out` down. M5 on X
 
 The feedback network has Mf, an nfet 0.42 um wide and 10 um long in triode with its gate at `vtune`, in parallel with Rz in series with Cf. Cp across Rz adds the phantom zero that holds the phase margin against the antenna's resistance and the input capacitance. The gain in the band is Ca/Cf with Cf near 3.1 pF.
 
-`vcm` is half the reference current through a high_po resistor, which gave 0.28 to 0.32 V at -40 C and 0.52 to 0.61 V at 120 C in the operating points after extraction. The pfet tail then keeps at least 0.2 V. It is filtered by a bias resistor and an 8 pF MIM capacitor. The boost pair's gates get their DC from `vbn`, a replica of the boost pair's gate-source voltage on top of a resistor, through the same kind of bias resistor. Each bias resistor is a subthreshold pfet whose gate follows a replica diode that carries 20 to 40 nA mirrored from `ibias`, so its conductance is set by that current and by the width ratio. On the schematic it measured 29 Mohm at fs and 120 C, 410 Mohm at sf and 120 C, 400 Mohm at tt and 27 C, and 0.8 to 0.9 Gohm on the boost gates at ss and sf, -40 C. On `vcm` at those two cold points it was 170 and 830 Gohm, since `vcmr` is then too low for the replica's current sink, but the leakage there is small too. We use this in place of the usual pseudo-resistor, whose resistance spans five decades over corners. After extraction, the junction leakage of the bypass switches at 120 C pulled the pseudo-resistor nodes 0.4 V off and stopped the amplifier at sf and 120 C. The same leakage moves the new bias nodes by a few millivolts.
+`vcm` is half the reference current through a high_po resistor, which gave 0.28 to 0.32 V at -40 C and 0.52 to 0.61 V at 120 C in the operating points after extraction. The pfet tail then keeps at least 0.2 V, which at ss and sf, 120 C, is less than it needs to stay saturated, as the model's check in `doc/model.md` finds. It is filtered by a bias resistor and an 8 pF MIM capacitor. The boost pair's gates get their DC from `vbn`, a replica of the boost pair's gate-source voltage on top of a resistor, through the same kind of bias resistor. Each bias resistor is a subthreshold pfet whose gate follows a replica diode that carries 20 to 40 nA mirrored from `ibias`, so its conductance is set by that current and by the width ratio. On the schematic it measured 29 Mohm at fs and 120 C, 410 Mohm at sf and 120 C, 400 Mohm at tt and 27 C, and 0.8 to 0.9 Gohm on the boost gates at ss and sf, -40 C. On `vcm` at those two cold points it was 170 and 830 Gohm, since `vcmr` is then too low for the replica's current sink, but the leakage there is small too. We use this in place of the usual pseudo-resistor, whose resistance spans five decades over corners. After extraction, the junction leakage of the bypass switches at 120 C pulled the pseudo-resistor nodes 0.4 V off and stopped the amplifier at sf and 120 C. The same leakage moves the new bias nodes by a few millivolts.
 
 ## Start-up
 

@@ -9,7 +9,7 @@ One ngspice deck makes one table, for one device at one corner and one temperatu
 | Axis | nfet_01v8_lvt | pfet_01v8_lvt |
 |---|---|---|
 | L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 | 0.35, 0.5, 0.75, 1, 2, 4 |
-| VSB (V) | 0, 0.2, 0.4, 0.6 | 0, 0.2, 0.4 |
+| VSB (V) | 0, 0.2, 0.4, 0.6 | same |
 | VGS (V) | 0 to 1.2 in 10 mV steps | same |
 | VDS (V) | 0 to 1.2 in 25 mV steps | same |
 | VGS for noise (V) | 0 to 1.2 in 50 mV steps | same |
@@ -18,6 +18,10 @@ One ngspice deck makes one table, for one device at one corner and one temperatu
 | Temperature (C) | -40, 27, 120 | same |
 
 The decks load the kit's combined model library, `libs.tech/combined/sky130.lib.spice`, at the corner's section, and set `gmin` to 1e-15 S because the default 1 pS is more than a device conducts in weak inversion. The sweep devices carry no diffusion areas, as in the schematic netlist, so Cdb holds no area junction.
+
+Every deck runs under the kit's own ngspice settings, `set ngbehavior=hsa` and `set ng_nomodcheck`. `crasize/devices.py` reads them from the kit's `libs.tech/ngspice/spinit`, and `crasize/spice.py` writes them into each run folder's `.spiceinit`. Without them the kit's models read `nf` differently than in the kit's own mode, which is the mode that sign-off simulates in. In an `.op` on this machine of a pfet_01v8_lvt of 45 fingers, 225 um wide and 1 um long, at tt, 27 C and VSD = 0.6 V, the current without them was 19% lower at VSG = 0.5 V and 5.5% lower at VSG = 0.7 V.
+
+The pfet is swept up to VSB = 0.6 V, as the nfet is, because the source of the LNA's input pair falls more than 0.4 V below its bulk at ff and -40 C. This departs from the crasize architecture, section Device tables, which gives 0, 0.2 and 0.4 V for the pfet.
 
 The decks are run by `crasize/spice.py`, one ngspice process with one thread a deck, each worker in its own run folder under `build/spice/`. A deck that exits non-zero, prints an error, or leaves an output missing, short, garbled or not finite stops the build with an error that names the deck. A table is written under a temporary name and renamed when whole.
 
@@ -40,13 +44,13 @@ Each table is a compressed NumPy archive in `build/tables/`, named like `nfet_01
 | `sid_1mhz`, `sid_10mhz` | drain noise current density over W | A²/Hz/um | `.noise` output |
 | `svg_1mhz`, `svg_10mhz` | input-referred noise voltage density times W | V²um/Hz | `.noise` input-referred |
 
-The intrinsic capacitances that the kit reports (`cgg`, `cgs`, `cgd`) leave out the overlap capacitances, which the kit reports apart. We add them back, and an `.ac` of the gate current agrees within 1%.
+The intrinsic capacitances that the kit reports (`cgg`, `cgs`, `cgd`) leave out the overlap capacitances, which the kit reports apart. We add them back, and at the bias points of the checks below an `.ac` of the gate current agrees with Cgg/W within 1%.
 
 ## Lookup
 
 `Table.lookup(name, gm_id, l, vds, vsb)` takes gm/ID as the independent variable, as in the gm/ID starter kit. Along VGS it follows gm/ID down from its peak, finds the two grid points that bracket the requested value, and interpolates linearly in the logarithm of the current density between them. ID/W and the noise densities are interpolated as logarithms. Between lengths, drain voltages and bulk voltages the lookup is linear. A point outside the table raises an error and is never extrapolated. The name `vgs` gives the gate voltage at that gm/ID.
 
-At 120 C the weak-inversion end of the table is cut by the VGS grid, which starts at 0 V. At VSB = 0, VDS = 0.6 V and L = 0.5 um, the largest gm/ID in the table is then 21.8/V for the nfet at tt and 15.2/V for the pfet at fs, where at -40 C they reach 36.9/V and 35.3/V. A size that needs more at 120 C is refused by the lookup.
+At 120 C the weak-inversion end of the table is cut by the VGS grid, which starts at 0 V. At VSB = 0, VDS = 0.6 V and L = 0.5 um, the largest gm/ID in the full table set built by `crasize tables` on this machine is then 21.6/V for the nfet at tt and 14.7/V for the pfet at fs. At -40 C the nfet reaches 36.7/V at tt, and the pfet 35.3/V at tt and 34.6/V at fs. A size that needs more at 120 C is refused by the lookup.
 
 ## Commands
 
@@ -57,34 +61,34 @@ At 120 C the weak-inversion end of the table is cut by the VGS grid, which start
 | `crasize plot tables` or `make plots` | gm/ID against ID/W, fT against gm/ID and gm/gds against gm/ID for both devices at the three temperatures, into `build/plots/` |
 | `make test-tables` | the two small tables that the tests read, `tests/cases/tables/`, at L = 0.5 um, tt and 27 C |
 
-CI builds no full table set. The tests read the committed small tables, and one test builds a two-length nfet table of its own.
+CI builds the full set with `make tables`, since the LNA model's saturation check reads every corner and temperature. The tests read the committed small tables. One test builds a two-length nfet table of its own, and the model's tests build both devices at tt and 27 C for L = 0.35, 0.5 and 1 um.
 
 ## Checks
 
-Each quantity of both committed tables is held to a second simulation of the same device at a bias off the grid (VDS halfway between grid points, VSB = 0.1 V and the VGS that the lookup gives for the requested gm/ID). That simulation is written apart from the sweep deck. It takes ID from the drain source's current, gm, gds and gmb from differences of 1 mV, the capacitances from the imaginary part of the gate and drain currents in `.ac`, and the noise from its own `.noise` run. The test allows 1 to 5% depending on the quantity. Run through the test's own helpers at its two points, the largest difference was 0.9% for the nfet (ID/W) and 1.4% for the pfet (noise current at 10 MHz).
+Each quantity of both committed tables is held to a second simulation of the same device at a bias off the grid (VDS halfway between grid points, VSB = 0.1 V and the VGS that the lookup gives for the requested gm/ID). That simulation is written apart from the sweep deck. It takes ID from the drain source's current, gm, gds and gmb from differences of 1 mV, the capacitances from the imaginary part of the gate and drain currents in `.ac`, and the noise from its own `.noise` run. It runs under the kit's ngspice settings, as the sweeps do. The test allows 1 to 5% depending on the quantity. Run through the test's own helpers at its two points on this machine, the largest difference was 0.9% for both devices, in the noise current at 10 MHz for the nfet and in Cgs/W for the pfet.
 
-In weak inversion the table's gm/ID is held to the hand limit 1/(n UT), with n read from the slope of log ID against VGS in the same table. A second test builds a table at L = 0.5 and 0.75 um and holds a lookup at L = 0.6 um to a direct simulation. There ID/W, which goes about as 1/L, comes out 2.6% high from the straight line between the two lengths, and gm/ID and Cgg/W within 1.6%.
+In weak inversion the table's gm/ID is held to the hand limit 1/(n UT), with n read from the slope of log ID against VGS in the same table. A second test builds a table at L = 0.5 and 0.75 um and holds a lookup at L = 0.6 um to a direct simulation. In a run of the same steps with two workers on this machine, ID/W, which goes about as 1/L, came out 1.6% high from the straight line between the two lengths. The simulated gm/ID was 1.8% below the 12/V asked for, and Cgg/W agreed within 0.2%.
 
 ## Noise of the two devices
 
-The excess noise factor gamma = Sid/(4kT gm), from the full table set built by `make tables` on this machine at VDS = 0.4 V and VSB = 0, shows the nfet's drain noise at about 2.4 times the pfet's at the same gm/ID. The figures are at 10 MHz, with 1 MHz in brackets where flicker noise adds.
+The excess noise factor gamma = Sid/(4kT gm), from the full table set built by `crasize tables` on this machine at VDS = 0.4 V and VSB = 0, shows the nfet's drain noise at about 2.6 times the pfet's at the same gm/ID. The figures are at 10 MHz, with 1 MHz in brackets where flicker noise adds.
 
 | Device | L (um) | gm/ID (1/V) | tt, 27 C | fs, 120 C | ss, 120 C |
 |---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.35 | 14 | 1.72 (1.89) | 1.80 (1.88) | 1.76 (1.83) |
-| nfet_01v8_lvt | 1 | 14 | 1.75 (1.79) | 1.77 (1.78) | 1.75 (1.77) |
-| pfet_01v8_lvt | 0.5 | 14 | 0.77 (0.90) | 0.74 (0.78) | 0.74 (0.80) |
-| pfet_01v8_lvt | 1 | 14 | 0.76 (0.80) | 0.72 (0.73) | 0.72 (0.73) |
+| nfet_01v8_lvt | 0.35 | 14 | 1.74 (1.91) | 1.82 (1.89) | 1.79 (1.86) |
+| nfet_01v8_lvt | 1 | 14 | 1.74 (1.78) | 1.78 (1.79) | 1.77 (1.79) |
+| pfet_01v8_lvt | 0.5 | 14 | 0.70 (0.81) | 0.67 (0.71) | 0.67 (0.71) |
+| pfet_01v8_lvt | 1 | 14 | 0.73 (0.76) | 0.68 (0.69) | 0.68 (0.69) |
 
 ## Build time
 
-The full set is 30 tables of 213,444 bias points (nfet) or 106,722 (pfet) each, 152 MB in all. Measured with `/usr/bin/time` on this 8-core machine, `crasize tables --jobs 8` took 63 s of wall time, and `taskset -c 0,1 crasize tables --jobs 2` took 164 s. One deck spends about 4.5 s loading the kit's models, as a lone `.op` of one device takes, and about 6 s in its sweeps.
+The full set is 30 tables of 213,444 bias points (nfet) or 142,296 (pfet) each, 176 MB in all. Measured with `/usr/bin/time` on this 8-core machine under the kit's settings, `crasize tables --jobs 8` took 58 s of wall time, and `taskset -c 0,1 crasize tables --jobs 2` took 148 s. One deck spends about 3.3 s loading the kit's models, as a lone `.op` of one device takes, and about 8 s in its sweeps.
 
-`bench/tables_speed.py` builds the nfet table at tt and 27 C twice in one run: by the batched sweep, and by one deck for each length and VSB whose control loop runs one `.op` at each bias point. Both use the same `.noise` loop and the same workers, and the two tables agree within a relative 3e-5 wherever ID/W exceeds 1 fA/um.
+`bench/tables_speed.py` builds the nfet table at tt and 27 C twice in one run: by the batched sweep, and by one deck for each length and VSB whose control loop runs one `.op` at each bias point. Both use the same `.noise` loop and the same workers. Wherever ID/W exceeds 1 fA/um the two tables agree exactly in ID/W, Cgg/W and the noise, and within a relative 1e-7 in gm/ID.
 
 | Workers | Batched sweep | One `.op` a point | Wall-time ratio | ngspice CPU ratio |
 |---|---|---|---|---|
-| 8 (`python3 bench/tables_speed.py`) | 11.8 s | 33.2 s | 2.8 | 22 |
-| 2 (`taskset -c 0,1 python3 bench/tables_speed.py --jobs 2`) | 11.9 s | 103.8 s | 8.8 | 19 |
+| 8 (`python3 bench/tables_speed.py`) | 11.4 s | 25.8 s | 2.3 | 17 |
+| 2 (`taskset -c 0,1 python3 bench/tables_speed.py --jobs 2`) | 11.2 s | 91.0 s | 8.2 | 18 |
 
-Repeated runs on 8 workers have given 11.8 to 15.6 s for the batched sweep, so the wall-time figures are good to about a third. The batched table is one deck, so it runs on one core whatever the worker count, while the loop spreads its 36 decks over the workers. The CPU ratio is the cost that matters for a full build. A loop that started one ngspice process for each point would also pay the 4.5 s model load at every one of the 213,444 points, and was not run.
+Each row is one run. Before the kit's settings were used, repeated runs on 8 workers gave 11.8 to 15.6 s for the batched sweep, so the wall-time figures are good to about a third. The batched table is one deck, so it runs on one core whatever the worker count, while the loop spreads its 36 decks over the workers. The CPU ratio is the cost that matters for a full build. A loop that started one ngspice process for each point would also pay the 3.3 s model load at every one of the 213,444 points, and was not run.

@@ -38,7 +38,7 @@ def main(argv=None):
     model_parser.add_argument("--tables", default="build/tables")
     model_parser.add_argument("--sizes", default=str(netlist.DESIGN / "sizes.toml"))
     model_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
-    model_parser.add_argument("--pending", help="pending list whose crasize:saturation rows hold failures open")
+    model_parser.add_argument("--pending", help="pending list whose crasize:equations:saturation rows hold failures open")
 
     compare_parser = commands.add_parser("compare", help="hold a block's model to ngspice within a factor of 2")
     compare_parser.add_argument("block", choices=["lna"])
@@ -100,7 +100,7 @@ def model_points(arguments):
         print(f"{at.name}: " + ", ".join(shown) + f"; least saturation margin {device} {margin * 1e3:.0f} mV")
         failures += model.saturation_failures(prediction)
 
-    rows = model.pending_rows(arguments.pending, "crasize:saturation:") if arguments.pending else []
+    rows = model.pending_rows(arguments.pending, "crasize:equations:saturation_") if arguments.pending else []
     failing, held, stale = model.sort_failures(failures, rows, complete=len(chosen) == len(every))
     for key, message in held:
         print(f"open, pending {key}: {message}")

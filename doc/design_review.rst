@@ -19,7 +19,7 @@ First review
      - serious
      - A DC-coupled nfet pair at a ``vcm`` near 0.5 V leaves its tail between 0 and -0.08 V, and raising ``vcm`` starves the feedback device of gate drive.
      - The pfet pair is the DC-coupled input pair and the nfet pair is the AC-coupled boost pair. ``vcm`` is made from the bias branch and sat between 0.28 and 0.61 V over the 15 points after extraction, which left the pfet tail at least 0.2 V.
-     - Every spec row at the -40 C points in ``signoff run signoff/lna.toml``, and the saturation check of ``crasize model lna`` at all 15 points in CI. That check finds the pfet tail short of saturation at ss and sf, 120 C, where ``vcm`` is highest, and those two points stay pending (``crasize:saturation``).
+     - Every spec row at the -40 C points in ``signoff run signoff/lna.toml``, and the saturation check of ``crasize model lna`` at all 15 points in CI. That check finds the pfet tail short of saturation at ss and sf, 120 C, where ``vcm`` is highest, and those two points stay pending under ``crasize:equations``.
    * - R2
      - serious
      - A single-ended tap of the first stage sees half the boosted transconductance and passes the tails' noise.

@@ -142,20 +142,20 @@ def test_a_device_just_short_of_saturation_fails_and_one_just_in_passes():
     at = model.point("ss", -40)
     prediction = model.Prediction(at, {}, {}, model.OperatingPoint(at, {}, {}, transistors), None)
     failures = model.saturation_failures(prediction)
-    assert [key for key, _ in failures] == ["crasize:saturation:ss_m40:out"]
+    assert [key for key, _ in failures] == ["crasize:equations:saturation_ss_m40_out"]
     assert "1 mV short" in failures[0][1]
 
 
 def test_pending_rows_hold_failures_open_and_stale_rows_fail(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("# open\ncrasize:saturation:ss_120:*  tail\nlna:spec:noise_1mhz  other\n"
-                       "crasize:saturation:ff_m40:mta  gone\n")
-    rows = model.pending_rows(pending, "crasize:saturation:")
-    assert rows == ["crasize:saturation:ss_120:*", "crasize:saturation:ff_m40:mta"]
-    failures = [("crasize:saturation:ss_120:mpt", "a"), ("crasize:saturation:sf_120:mpt", "b")]
+    pending.write_text("# open\ncrasize:equations:saturation_ss_120_*  tail\nlna:spec:noise_1mhz  other\n"
+                       "crasize:equations:saturation_ff_m40_mta  gone\n")
+    rows = model.pending_rows(pending, "crasize:equations:saturation_")
+    assert rows == ["crasize:equations:saturation_ss_120_*", "crasize:equations:saturation_ff_m40_mta"]
+    failures = [("crasize:equations:saturation_ss_120_mpt", "a"), ("crasize:equations:saturation_sf_120_mpt", "b")]
     failing, held, stale = model.sort_failures(failures, rows, complete=True)
     assert failing == [failures[1]] and held == [failures[0]]
-    assert stale == ["crasize:saturation:ff_m40:mta"]
+    assert stale == ["crasize:equations:saturation_ff_m40_mta"]
     assert model.sort_failures(failures, rows, complete=False)[2] == []
 
 
@@ -334,7 +334,7 @@ def test_a_device_out_of_saturation_fails_the_model_command(tables, tmp_path, ca
     assert "mpt is " in capsys.readouterr().err
 
     pending = tmp_path / "pending"
-    pending.write_text("crasize:saturation:tt_27:mpt  held open\n")
+    pending.write_text("crasize:equations:saturation_tt_27_mpt  held open\n")
     assert cli.main(["model", "lna", "--corner", "tt", "--temp", "27", "--tables", str(tables), "--sizes", str(sizes),
                      "--jobs", "1", "--pending", str(pending)]) == 0
-    assert "open, pending crasize:saturation:tt_27:mpt" in capsys.readouterr().out
+    assert "open, pending crasize:equations:saturation_tt_27_mpt" in capsys.readouterr().out

@@ -37,7 +37,7 @@ STB_HZ = np.logspace(2, 10, 401)
 BIAS_SOURCE_V = np.round(np.arange(101) * 0.01 + 0.1, 4)
 MF_SOURCE_V = np.round(np.arange(81) * 0.01, 4)
 PROBE_V = 1e-3
-# Transistors whose fingers differ from the tables' are swept against a table-shaped device at this drain
+# Gate sweep and drain voltage of the probe of transistors whose fingers differ from the tables'
 GATE_V = np.round(np.arange(121) * 0.01, 4)
 WIDTH_PROBE_VDS = 0.6
 
@@ -747,9 +747,9 @@ def predict(sizes, tables, parts, at):
 
 
 def failure_key(at, device):
-    """The pending key of a device out of saturation at a point, as ss_120:mpt or ff_m40:mta."""
+    """The pending key of a device out of saturation at a point, ending as saturation_ff_m40_mta."""
     sign = "m" if at.temperature < 0 else ""
-    return f"crasize:saturation:{at.corner}_{sign}{abs(at.temperature):g}:{device}"
+    return f"crasize:equations:saturation_{at.corner}_{sign}{abs(at.temperature):g}_{device}"
 
 
 def saturation_failures(prediction):

@@ -169,29 +169,26 @@ def read_output(path, output, deck_name):
     if not text.endswith("\n"):
         raise SpiceError(f"{where}: truncated, its last line has no end")
     lines = text.splitlines()
-    if output.named:
-        names = lines[0].split() if lines else []
-        if not names:
-            raise SpiceError(f"{where}: no line of vector names")
-        rows = numbers(lines[1:], len(names), where, SpiceError, 2)
-        if len(rows) != output.rows:
-            raise SpiceError(f"{where}: {len(rows)} rows, the deck writes {output.rows}")
-        data = np.array(rows, dtype=float).reshape(len(rows), len(names))
-        columns = {}
-        for index, name in enumerate(names):
-            columns.setdefault(name.lower(), data[:, index])
-        return columns
-    if output.header:
+    names = ()
+    if output.header or output.named:
         names = tuple(lines[0].split()) if lines else ()
-        if tuple(name.lower() for name in names) != tuple(name.lower() for name in output.header):
+        if output.named and not names:
+            raise SpiceError(f"{where}: no line of vector names")
+        if output.header and tuple(name.lower() for name in names) != tuple(name.lower() for name in output.header):
             raise SpiceError(f"{where}: header {' '.join(names)[:120]!r} is not the deck's vectors")
         lines = lines[1:]
     if len(lines) != output.rows:
         raise SpiceError(f"{where}: {len(lines)} rows, the deck writes {output.rows}")
 
-    width = len(output.header) if output.header else len(lines[0].split()) if lines else 0
-    rows = numbers(lines, width, where, SpiceError, 2 if output.header else 1)
-    return np.array(rows, dtype=float).reshape(len(rows), width)
+    width = len(names) if names else len(lines[0].split()) if lines else 0
+    rows = numbers(lines, width, where, SpiceError, 2 if names else 1)
+    data = np.array(rows, dtype=float).reshape(len(rows), width)
+    if not output.named:
+        return data
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name.lower(), data[:, index])
+    return columns
 
 
 def numbers(lines, width, where, error, first=1):

@@ -43,21 +43,17 @@ def test_a_garbled_figure_fails(value, message):
 
 # Simulation results
 
-def sweep(start, stop):
-    return np.logspace(math.log10(start), math.log10(stop), round(50 * math.log10(stop / start)) + 1)
-
-
 def results_for(gain_drop=True):
     """Bench outputs with known figures: a band-pass from 0.1 to 50 MHz, white noise, a two-pole loop."""
-    frequency = sweep(100, 1e9)
+    frequency = model.bench_sweep(100, 1e9)
     s = 2j * math.pi * frequency
     gain = -12 * (s / (2 * math.pi * 0.1e6)) / (1 + s / (2 * math.pi * 0.1e6)) / (1 + s / (2 * math.pi * 50e6))
     if not gain_drop:
         gain = np.full(len(frequency), -12 + 0j)
     ac = np.column_stack([frequency, gain.real, gain.imag, np.ones(len(frequency)), np.zeros(len(frequency))])
-    noise_frequency = sweep(1e4, 1e8)
+    noise_frequency = model.bench_sweep(1e4, 1e8)
     noise = np.column_stack([noise_frequency, np.full(len(noise_frequency), 4e-9)])
-    stb_frequency = sweep(100, 1e10)
+    stb_frequency = model.bench_sweep(100, 1e10)
     s = 2j * math.pi * stb_frequency
     loop = 1e3 / (1 + s / (2 * math.pi * 1e4)) / (1 + s / (2 * math.pi * 1e7))
     # Tian's runs chosen so that Q = 2 I1 in Q = 2 (I1 V2 - V1 I2) + V1 + I2, with T = Q/(1 - Q)

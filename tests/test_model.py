@@ -56,7 +56,7 @@ def network(**changes):
         kelvin=300.0, antenna=(2000.0, 4e-6, 46e-12), g_mp=2e-3, g_mn=2e-3, r_1=10e3, c_x=1e-12, c_y=1e-12,
         g_m6=5e-4, g_2=1e-5, c_2=1e-12, c_c=0.5e-12, r_c=5e3, mirror_pole=2 * math.pi * 500e6,
         c_in_gate=0.3e-12, c_gd1=10e-15, c_b=4e-12, c_gate_b=0.3e-12, c_gd_b=50e-15, g_0=2.5e-6, r_z=30e3,
-        c_f=3e-12, c_p=80e-15, c_v=8e-12, g_vcm=2e-9, g_gate=2e-9,
+        c_f=3e-12, c_p=80e-15, c_v=8e-12, g_vcm=2e-9, g_gate=2e-9, g_tail=4e-3, mirror_gain=40.0, mn1_gain=0.5,
     )
     values.update(changes)
     four_kt = 4 * BOLTZMANN * values["kelvin"]
@@ -64,7 +64,6 @@ def network(**changes):
            "mpt": 2e-3, "mta": 2e-3, "mtb": 2e-3, "mp0": 5e-5, "mn1": 9e-5, "mn0": 1.7e-4,
            "m5": 1.5e-4, "m6": values["g_m6"], "m7": 6e-5, "m8": 2.5e-4}
     noise = {name: (lambda frequency, gm=gm: np.full(np.shape(frequency), four_kt * gm)) for name, gm in gms.items()}
-    noise.update(g_mta=2e-3, g_mtb=2e-3, mirror_gain=40.0, mn1_gain=0.5)
     return model.Network(noise=noise, **values)
 
 

@@ -29,9 +29,14 @@ REFERENCE_K = 300.15
 LIMITS = netlist.ROOT / "signoff" / "lna.limits.toml"
 CONFIGURATION = netlist.ROOT / "signoff" / "lna.toml"
 
-# The frequencies of the benches' sweeps, 50 points a decade
-AC_HZ = np.logspace(2, 9, 351)
-STB_HZ = np.logspace(2, 10, 401)
+
+def bench_sweep(start, stop, per_decade=50):
+    """The frequencies of a bench's sweep, which the benches run at 50 points a decade."""
+    return np.logspace(math.log10(start), math.log10(stop), round(per_decade * math.log10(stop / start)) + 1)
+
+
+AC_HZ = bench_sweep(*measure.AC_SPAN_HZ)
+STB_HZ = bench_sweep(*measure.STB_SPAN_HZ)
 
 # Bias resistors are drawn with the source from 0.1 to 1.1 V, and Mf with its source from 0 to 0.8 V.
 BIAS_SOURCE_V = np.round(np.arange(101) * 0.01 + 0.1, 4)
@@ -529,6 +534,9 @@ class Network:
     c_v: float
     g_vcm: float
     g_gate: float
+    g_tail: float
+    mirror_gain: float
+    mn1_gain: float
     noise: dict
 
     def s(self, frequency):
@@ -637,9 +645,8 @@ class Network:
         gate_node = 1 / (self.g_gate + s * (self.c_b + self.c_gate_b + self.c_gd_b))
         # The tails' and mirrors' noise is common to X and Y, where the split tail holds it, and
         # reaches out only through the pole of the read-out's mirror.
-        tail = sid("mpt", "mta", "mtb") + noise["mirror_gain"] ** 2 * (
-            sid("mp0", "mn1") + noise["mn1_gain"] ** 2 * sid("mn0"))
-        common = tail / (noise["g_mta"] + noise["g_mtb"]) ** 2
+        tail = sid("mpt", "mta", "mtb") + self.mirror_gain ** 2 * (sid("mp0", "mn1") + self.mn1_gain ** 2 * sid("mn0"))
+        common = tail / self.g_tail ** 2
         mirror_error = np.abs(1 - 1 / (1 + s / self.mirror_pole)) ** 2
         return {
             "input pair": sid("m1", "m2") / g_m ** 2,
@@ -681,11 +688,6 @@ def network(op, parts, at):
     m1, mb1 = t["m1"], t["mb1"]
     rant, lant, cant = (float(at.params[name]) for name in ("rant", "lant", "cant"))
     node = (parts.capacitance["cx"] + m1.cgd + m1.cdb + mb1.cgd + mb1.cdb + t["mta"].cgg)
-    noise = {name: bias.sid for name, bias in t.items()}
-    noise["g_mta"], noise["g_mtb"] = t["mta"].gm, t["mtb"].gm
-    # The mirrors' noise at pb reaches the tail scaled by the tail's gm over the diode's.
-    noise["mirror_gain"] = t["mpt"].gm / t["mp0"].gm
-    noise["mn1_gain"] = t["mn1"].gm / t["mn0"].gm
     return Network(
         kelvin=at.kelvin,
         antenna=(rant, lant, cant),
@@ -712,7 +714,11 @@ def network(op, parts, at):
         c_v=c["cv"],
         g_vcm=parts.bias(op.voltages["vcm"]),
         g_gate=parts.bias(op.voltages["vbn"]),
-        noise=noise,
+        g_tail=t["mta"].gm + t["mtb"].gm,
+        # The mirrors' noise at pb reaches the tail scaled by the tail's gm over the diode's.
+        mirror_gain=t["mpt"].gm / t["mp0"].gm,
+        mn1_gain=t["mn1"].gm / t["mn0"].gm,
+        noise={name: bias.sid for name, bias in t.items()},
     )
 
 

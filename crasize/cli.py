@@ -1,9 +1,10 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from crasize import devices, spice
-from crasize.lna import compare, model, netlist
+from crasize.lna import compare, model, netlist, noise
 
 
 def main(argv=None):
@@ -48,6 +49,14 @@ def main(argv=None):
     compare_parser.add_argument("--doc", help="write the generated agreement table here")
     compare_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
 
+    noise_parser = commands.add_parser("noise", help="noise contributions of the extracted block at the antenna")
+    noise_parser.add_argument("block", choices=["lna"])
+    noise_parser.add_argument("--corner", required=True)
+    noise_parser.add_argument("--temp", required=True, type=float, help="temperature in C")
+    noise_parser.add_argument("--netlist", default="build/extracted/lna.spice")
+    noise_parser.add_argument("--schematic", default="build/lna/lna.spice")
+    noise_parser.add_argument("--json", help="write the figures here as JSON")
+
     arguments = parser.parse_args(argv)
 
     try:
@@ -67,8 +76,10 @@ def main(argv=None):
             return model_points(arguments)
         elif arguments.command == "compare":
             return compare_lna(arguments, argv)
+        elif arguments.command == "noise":
+            noise_lna(arguments)
     except (netlist.SizesError, devices.TableError, spice.SpiceError, model.ModelError,
-            compare.CompareError) as error:
+            compare.CompareError, noise.NoiseError) as error:
         print(f"crasize: {error}", file=sys.stderr)
         return 1
     return 0
@@ -123,6 +134,15 @@ def compare_lna(arguments, argv):
         print(f"crasize: a figure lies outside a factor of {compare.FACTOR:g}", file=sys.stderr)
         return 1
     return 0
+
+
+def noise_lna(arguments):
+    result = noise.breakdown(arguments.corner, arguments.temp, arguments.netlist, arguments.schematic)
+    print(noise.report(result))
+    if arguments.json:
+        path = Path(arguments.json)
+        path.write_text(json.dumps(noise.figures(result), indent=2) + "\n")
+        print(f"wrote {path}")
 
 
 def build_tables(arguments):

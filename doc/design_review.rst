@@ -1,7 +1,7 @@
 Design review
 =============
 
-The LNA plan was reviewed twice before design work. The first review is the design review of the plan, with findings R1 to R13. The second is a set of four cases found by reading the plan and the specification, numbered S1 to S4 here. This table says what each finding is, what we did about it, and which test, bench or run covers it now. Where nothing covers a finding yet, the pending item that stands for it is named.
+The LNA plan was reviewed twice before design work. The first review is the design review of the plan, with findings R1 to R13. The second is a set of four cases found by reading the plan and the specification, numbered S1 to S4 here. A second round of the design review, with findings R14 to R19, read the first cut after extraction. This table says what each finding is, what we did about it, and which test, bench or run covers it now. Where nothing covers a finding yet, the pending item that stands for it is named.
 
 First review
 ------------
@@ -108,3 +108,46 @@ Second review
      - The supply row counts only the reference current from an exact ideal source, not the generator's own current or its tolerance.
      - Not fixed. The reference generator is part of the brown-out monitor in the next release, and its tolerance and own current are specified there.
      - Nothing yet. It stays open under ``bom:*``.
+
+Second round of the design review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R14
+     - serious
+     - Every bench feeds ``ibias`` from an exact PTAT source, and the upper band edge and the supply current hold only for a reference between 0.04% low and 0.8% high.
+     - Not fixed yet. After the layout changes for resistance extraction and the trim of Rc, the upper band edge has 6.7% of margin at ss and 120 C, but the supply current is still 397.9 uA at fs and 120 C, so a reference 0.6% high breaks that row.
+     - Nothing yet. The rows at 0.97 and 1.03 of the reference come with the refinement of the sizing tool.
+   * - R15
+     - serious
+     - ``vtune`` can only tune down from the rail, and at 1.15 V the feedback time constant outlasts the power-on timer.
+     - Not fixed yet.
+     - Nothing yet. The issue of the LNA's mode changes gives ``vtune`` a range and rows at both ends of it.
+   * - R16
+     - serious
+     - A closed-loop gain 10% higher moves the upper band edge at ss and 120 C below 30 MHz.
+     - G is unchanged. Wire resistance is now in every figure, since extraction with resistance is the extraction of record, and the band edge at ss and 120 C is 32.0 MHz after the changes that ``doc/lna.md`` lists.
+     - The ``band_high`` row at 15 points on the netlist with wire resistance. The refinement's bounds on G are not built yet (``crasize:refine``).
+   * - R17
+     - moderate
+     - About 20 fF of wiring on ``out`` takes the whole phase margin at ff and -40 C.
+     - Not fixed. The margin there is now 56.3 degrees, but Cf's bottom plate moved to ``fb`` and added about 36 fF on the output's side of the loop.
+     - Nothing yet. The stb row with extra load on ``out`` is not written.
+   * - R18
+     - moderate
+     - Nothing resets the power-on timer after a supply dip or a short power cycle.
+     - Not fixed yet.
+     - Nothing yet. The supply-dip and power-cycle cases come with the issue of the LNA's mode changes.
+   * - R19
+     - moderate
+     - The boost-gate bias resistors rectify an overload and leave the boost currents apart for about 10 ms.
+     - Not fixed yet.
+     - Nothing yet. The overload bench comes with the issue of the LNA's mode changes.

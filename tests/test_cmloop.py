@@ -26,6 +26,16 @@ def test_break_moves_only_tail_gates():
     assert lines.index("ccmbreak_y cminj cmbreak_y 1") < lines.index(".ends lna")
 
 
+def test_break_finds_tail_gates_on_net_pieces():
+    broken = cmloop.break_loop((CASES / "cmloop_pieces.spice").read_text())
+    lines = broken.splitlines()
+
+    assert "X1 tn__a_1t0 cmbreak_x vss__label1xt2 vss__label1xt3 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5" in lines
+    assert "X2 vss__label1xt4 cmbreak_y tn__a_1t1 vss__label1xt5 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5" in lines
+    assert "X3 z x__label6xt2 vss__label1xt6 vss__label1xt7 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5" in lines
+    assert "Rw0 x x__label6xt1 12.5" in lines
+
+
 def test_one_missing_side_fails():
     text = (CASES / "cmloop_standin.spice").read_text().replace("xmtb tn y", "xmtb tn q")
     with pytest.raises(MeasureError, match="gate on y"):

@@ -51,7 +51,7 @@ def results_for(gain_drop=True):
     if not gain_drop:
         gain = np.full(len(frequency), -12 + 0j)
     ac = np.column_stack([frequency, gain.real, gain.imag, np.ones(len(frequency)), np.zeros(len(frequency))])
-    noise_frequency = model.bench_sweep(1e4, 1e8)
+    noise_frequency = model.bench_sweep(*compare.NOISE_SWEEP)
     noise = np.column_stack([noise_frequency, np.full(len(noise_frequency), 4e-9)])
     stb_frequency = model.bench_sweep(100, 1e10)
     s = 2j * math.pi * stb_frequency

@@ -16,8 +16,10 @@ cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
 
+* KLU solves the extracted netlist three to four times faster than the default solver.
 .control
 set num_threads=1
+option klu
 set wr_vecnames
 set wr_singlescale
 ac dec 50 100 1g

@@ -51,7 +51,8 @@ def break_loop(netlist, cell="lna"):
         model = next((field for field in fields[5:] if "__" in field), "")
         if "nfet" not in model:
             continue
-        drain, gate, source = (field.lower() for field in fields[1:4])
+        # With resistance extracted, a terminal sits on a piece of its net, NET__suffix.
+        drain, gate, source = (field.lower().split("__")[0] for field in fields[1:4])
         if gate in SIDES and TAIL in (drain, source):
             fields[2] = f"cmbreak_{gate}"
             lines[index] = " ".join(fields)
@@ -84,6 +85,7 @@ vfb fb out dc 0
 vinject {port} 0 dc 0 ac 1
 .control
 set num_threads=1
+option klu
 set wr_vecnames
 set wr_singlescale
 ac dec 50 1k 10g

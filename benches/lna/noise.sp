@@ -16,11 +16,13 @@ cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
 
+* The spots at 1 and 10 MHz lie on the sweep's points, so 10 points a decade lose nothing there.
+* ngspice refuses .noise under KLU, so this deck keeps the default solver.
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-noise v(out) vant dec 50 10k 100meg
+noise v(out) vant dec 10 100k 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

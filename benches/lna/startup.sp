@@ -25,6 +25,10 @@ cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
 
+* KLU solves the extracted netlist three to four times faster than the default solver, so the
+* transient runs under it. The operating point does not: at sf and -40 C, where vcm hangs on
+* hundreds of Gohm, KLU's op put vcm 8.6 mV from the default solver's, and the transient settled
+* where the default solver's op lies.
 .control
 set num_threads=1
 set wr_vecnames
@@ -32,6 +36,7 @@ set wr_singlescale
 save v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2)
 op
 wrdata startup_op.txt v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2)
+option klu
 tran 0.1u 1.2m 0 1u uic
 wrdata startup_tran.txt v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2)
 .endc

@@ -19,8 +19,8 @@ from crasize.lna import model, netlist
 
 FACTOR = 2.0
 BENCHES = netlist.ROOT / "benches" / "lna"
-# The noise bench's sweep, which no measure of it bounds
-NOISE_SWEEP_HZ = (1e4, 1e8)
+# The noise bench's sweep, start, stop and points a decade
+NOISE_SWEEP = (1e5, 1e8, 10)
 
 # Figures compared, with their names in the tables. The gain is compared as a linear ratio.
 FIGURES = {
@@ -126,7 +126,7 @@ def breakdown_text(at, schematic, kit=devices.KIT):
 def decks(at, schematic, kit=devices.KIT):
     init = devices.spinit(kit)
     stb = ("frequency", "v(fb)", "v(fb)", "i(vprobe)", "i(vprobe)")
-    ac, noise, loop = len(model.AC_HZ), len(model.bench_sweep(*NOISE_SWEEP_HZ)), len(model.STB_HZ)
+    ac, noise, loop = len(model.AC_HZ), len(model.bench_sweep(*NOISE_SWEEP)), len(model.STB_HZ)
     specification = {
         "ac": [spice.Output("ac.txt", ac, ("frequency", "v(out)", "v(out)", "v(ant)", "v(ant)"))],
         "noise": [spice.Output("noise.txt", noise, ("frequency", "inoise_spectrum"))],

@@ -31,7 +31,7 @@ CONFIGURATION = netlist.ROOT / "signoff" / "lna.toml"
 
 
 def bench_sweep(start, stop, per_decade=50):
-    """The frequencies of a bench's sweep, which the benches run at 50 points a decade."""
+    """The frequencies of a bench's sweep, at 50 points a decade unless the bench gives another count."""
     return np.logspace(math.log10(start), math.log10(stop), round(per_decade * math.log10(stop / start)) + 1)
 
 

@@ -193,13 +193,15 @@ proc lay::pair {name model w l rows units nets bulk} {
     lassign [ring [expr {$pfet ? "n" : "p"}] $ix1 $iy1 $ix2 $iy2] ox1 oy1 ox2 oy2
 
     # Latch-up rules want a tap within 15 um of every diffusion, which the ring alone
-    # misses in the middle of a wide array. A tap strip with no metal crosses each
-    # channel between the gate and drain tracks. Its diffusion stops short of the ring,
-    # which stays one closed ring, and its local interconnect runs on to join it.
+    # misses in the middle of a wide array. A tap strip crosses each channel between the
+    # gate and drain tracks. Its diffusion stops short of the ring, which stays one
+    # closed ring, and its first metal runs on to join the ring's, since local
+    # interconnect alone left kilohms between the strip's ends.
     for {set row 0} {$row < $rows - 1} {incr row} {
         set y [expr {$row * $pitch + $pad_top + 1.9}]
-        tap [expr {$pfet ? "n" : "p"}] [expr {$ix1 + 0.3}] [expr {$y - 0.205}] [expr {$ix2 - 0.3}] [expr {$y + 0.205}] 0
+        tap [expr {$pfet ? "n" : "p"}] [expr {$ix1 + 0.3}] [expr {$y - 0.205}] [expr {$ix2 - 0.3}] [expr {$y + 0.205}]
         rect li [expr {$ix1 - 0.2}] [expr {$y - 0.085}] [expr {$ix2 + 0.2}] [expr {$y + 0.085}]
+        rect m1 [expr {$ix1 - 0.2}] [expr {$y - 0.115}] [expr {$ix2 + 0.2}] [expr {$y + 0.115}]
     }
     if {$pfet} {
         rect nwell [expr {$ox1 - 0.2}] [expr {$oy1 - 0.2}] [expr {$ox2 + 0.2}] [expr {$oy2 + 0.2}]

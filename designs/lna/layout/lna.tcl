@@ -132,8 +132,10 @@ proc regions {sizes} {
         [transistor sbp $pfet $sizes swp vbn porb gb2 vdd] \
     ]
 
+    # The input pair has in on its right and the boost pair gb1 on its left, so that Cb1
+    # lies under both straps.
     dict set regions row2 [list \
-        [pair input $pfet $sizes m1 {gate_a in gate_b vcm drain_a x drain_b y source tp} vdd] \
+        [pair input $pfet $sizes m1 {gate_a vcm gate_b in drain_a y drain_b x source tp} vdd] \
         [pair boost $nfet $sizes mb {gate_a gb1 gate_b gb2 drain_a x drain_b y source tn} vss] \
     ]
 
@@ -163,12 +165,12 @@ proc regions {sizes} {
     dict set regions capb [concat \
         [lrange $filter 0 [expr {$half - 1}]] \
         [cap_columns cp $sizes cp nrz in top] \
+        [lrange $filter $half end] \
         [cap_columns cb1 $sizes cb gb1 in top] \
         [cap_columns cb2 $sizes cb gb2 vcm top] \
-        [lrange $filter $half end] \
     ]
     dict set regions capt [concat \
-        [cap_columns cf $sizes cf fb nrz bottom] \
+        [cap_columns cf $sizes cf nrz fb bottom] \
         [cap_columns cpor $sizes cpor pc vss bottom] \
         [cap_columns cx $sizes cx x vss bottom] \
         [cap_columns cy $sizes cx y vss bottom] \
@@ -205,8 +207,8 @@ proc build {} {
     set block [tcl::mathfunc::max {*}[dict values $widths]]
 
     # Columns
-    set plan [route::new $levels]
     set placed [dict create]
+    set pins [dict create]
     dict for {region macros} $regions {
         set x [expr {round(($block - [dict get $widths $region]) / 2.0 / 0.005) * 0.005}]
         foreach macro $macros {
@@ -214,9 +216,44 @@ proc build {} {
             dict lappend placed $region [list $macro $x]
             foreach pin [dict get $macro pins] {
                 lassign $pin net px layer
-                route::pin plan $region [dict get $facing $region] $net [expr {$x + $px - $x1}] $layer
+                dict set pins $region [dict get $macro cell] $net [expr {$x + $px - $x1}]
             }
             set x [expr {$x + $x2 - $x1 + $gap}]
+        }
+    }
+
+    # The bottom capacitors move sideways until Cb1's first column ends at the strap of in.
+    set shift [expr {round(([dict get $pins row2 lna_input in] - [dict get $pins capb lna_cb1_0 in]) / 0.005) * 0.005}]
+    dict set placed capb [lmap item [dict get $placed capb] {
+        lassign $item macro x
+        list $macro [expr {$x + $shift}]
+    }]
+
+    # The pin of vss sits where the trunk meets the middle channel, next to the bottom
+    # plates of the vcm filter, so that no other return shares the filter's path to it.
+    set filter [lmap item [dict get $placed capb] {
+        lassign $item macro x
+        if {![string match lna_cv_* [dict get $macro cell]]} continue
+        lassign [dict get $macro box] x1
+        expr {$x - $x1 + [lindex [lsearch -inline -index 0 [dict get $macro pins] vss] 1]}
+    }]
+    set straps [dict create \
+        in [dict get $pins row2 lna_input in] \
+        vcm [dict get $pins row2 lna_input vcm] \
+        gb1 [dict get $pins row2 lna_boost gb1] \
+        gb2 [dict get $pins row2 lna_boost gb2] \
+        vss [tcl::mathfunc::max {*}$filter] \
+    ]
+    set wide {vdd vss out tp tn in vcm gb1 gb2}
+    set plan [route::new $levels $wide {por porb} {in vcm gb1 gb2 x y} $straps]
+    dict for {region list} $placed {
+        foreach item $list {
+            lassign $item macro x
+            lassign [dict get $macro box] x1 y1 x2 y2
+            foreach pin [dict get $macro pins] {
+                lassign $pin net px layer
+                route::pin plan $region [dict get $facing $region] $net [expr {$x + $px - $x1}] $layer
+            }
         }
     }
 
@@ -278,13 +315,14 @@ proc build {} {
 
     set track_ys [route::draw $plan $edges]
 
-    # Ports and probed nets
+    # Ports and probed nets, on the strap or trunk where a net has one
     foreach net {vdd vss in out fb vtune ibias vcm gb1 gb2 x y} {
         set done 0
         foreach channel {ch1 ch3 ch0} {
             if {!$done && [dict exists $plan tracks $channel $net]} {
                 lassign [dict get $plan tracks $channel $net] index a b
-                lay::label $net [expr {($a + $b) / 2.0}] [dict get $track_ys $channel $net] metal2
+                set x [expr {[dict exists $straps $net] ? [dict get $straps $net] : ($a + $b) / 2.0}]
+                lay::label $net $x [lindex [dict get $track_ys $channel $net] 0] metal2
                 set done 1
             }
         }

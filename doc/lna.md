@@ -78,6 +78,14 @@ The block is 47,500 um2. DRC is clean in KLayout's deck and in Magic's full rule
 
 The boost-pair fault keeps 3 um fingers, eight of them, because the layout generator drew a broken pair with 0.5 um fingers, which failed LVS. We ran the noise bench on the extracted faulty layout with `signoff sim`, outside the sign-off run. At -40 C, the only temperature where the design meets the noise rows, it raised the worst noise at 1 MHz from 3.86 to 4.07 nV/rtHz and at 10 MHz from 3.75 to 3.85 nV/rtHz, both at sf. So it would be caught on the 1 MHz row and missed on the 10 MHz row, as the review's finding R12 expects of a thin catch.
 
+## Extraction with wire resistance
+
+Since commit 84f8af1 the block is signed off on Magic's extraction with wire resistance. To hold the rows on it, the vss pin moved to where its trunk meets the middle channel, the trunks of gb1, gb2, in and vcm rise at the pairs' straps, the vcm filter and Cb1 lie under those straps, the low-impedance and boost-gate nets run on double tracks with a via on each, por and porb never run beside in, vcm, gb1, gb2, x or y, and the tap strips inside the pair rings are strapped in first metal. Cf's bottom plate moved from nrz to fb, which raised the upper band edge at ss and 120 C from 27.5 to 29.7 MHz, and Rc was trimmed from 8.86 to 15 um, which raised it to 32.0 MHz and the phase margin at ff and -40 C from 55.6 to 56.3 degrees. `doc/noise.md` gives the noise before and after.
+
+In `signoff run signoff/lna.toml` on commit 84f8af1 with this extraction, every binding row but the noise rows is met. The worst figures are 21.19 dB gain at ff and -40 C, 0.252 MHz lower band edge at sf and -40 C, 32.0 MHz upper band edge at ss and 120 C, 397.9 uA at fs and 120 C, 56.3 degrees at ff and -40 C, 318 us start-up at ss and 120 C, and 75.5 degrees of common-mode margin. The noise is 5.25 and 4.98 nV/rtHz at fs and 120 C, and 4.46 and 4.37 nV/rtHz on the worst mismatch sample. The results table below is from the earlier capacitance-only sign-off.
+
+The benches run under KLU except the noise decks, which ngspice refuses under it, and the startup bench's operating point. Each shortened bench was run against its long form at fs and 120 C on the same netlist. The figures agreed to 0.001% for ac, stb, op, noise and startup, and dr gave 55.12 against 55.08 mV and 65.456 against 65.454 dB. `.ci/run` on a clean clone of commit 84f8af1, restricted to 2 cores with taskset, passed in 35 min 14 s.
+
 ## Run time
 
 The whole `signoff run` that gave the results above took 2 min 32 s of wall time on this machine's 8 cores, with 16 min 2 s of processor time. Most of it is the 215 simulation runs of the spec check, 3 to 6 s each with the dr transient at 26 s, and the fault runs. Restricted to 2 cores with taskset, the same run took 8 min 0 s of wall time and 15 min 36 s of processor time. The `minutes` of each bench in `signoff/lna.toml` come from these single runs.

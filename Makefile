@@ -1,7 +1,17 @@
-PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlist layout signoff test clean tables plots test-tables model compare agreement
+# Everything runs from the project's virtual environment, including the post-processors that
+# signoff starts as python3, so its bin folder leads PATH. A copy of the project that signoff
+# makes for a planted fault has no environment of its own and finds the original's on PATH.
+VENV ?= .venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON ?= python3
+
+.PHONY: setup netlist layout signoff test clean tables plots test-tables model compare agreement
+
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 netlist: build/lna/lna.spice
 

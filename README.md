@@ -6,13 +6,13 @@ crasize sizes analog blocks in SkyWater's SKY130 process from a written specific
 
 Set up and run the main job, which builds the LNA's netlist and layout and signs it off:
 
-    python3 -m pip install -e '.[test]' && make signoff
+    make setup signoff
 
-Set up and pass the tests, which is what CI runs:
+Set up and pass the tests, which is what CI runs after it has installed the system's packages:
 
-    bash .ci/run
+    make setup test
 
-`make test` runs pytest, builds every netlist and layout from source, builds the gm/ID tables, runs the model's saturation check and its comparison with ngspice, runs `signoff run signoff/lna.toml` whole and prints `signoff/pending`.
+`make setup` makes a virtual environment in `.venv` with the first `python3` on the path and installs crasize and its test tools there. Every later step runs from it. On Debian the environment needs the package `python3-venv`, which `.ci/run` installs where it is missing. `make test` runs pytest, builds every netlist and layout from source, builds the gm/ID tables, runs the model's saturation check and its comparison with ngspice, runs `signoff run signoff/lna.toml` whole and prints `signoff/pending`.
 
 The gm/ID tables are built alone with
 

@@ -7,7 +7,7 @@ VENV ?= .venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: setup netlist layout signoff test clean tables plots test-tables model compare agreement
+.PHONY: setup netlist layout signoff test clean tables plots test-tables model compare agreement FORCE
 
 setup:
 	python3 -m venv $(VENV)
@@ -20,7 +20,13 @@ build/lna/lna.spice: designs/lna/sizes.toml designs/lna/lna.spice.in crasize/lna
 
 layout: build/lna/lna.gds
 
-build/lna/lna.gds: designs/lna/sizes.toml $(wildcard designs/lna/layout/*.tcl)
+# The layout generator reads the sizes only as the netlist writer has checked them. The check
+# runs every time, since it depends on the kit too, and rewrites the file only when it changes.
+build/lna/sizes.tcl: FORCE
+	$(PYTHON) -m crasize.lna.netlist --tcl $@
+
+build/lna/lna.gds: build/lna/sizes.tcl $(wildcard designs/lna/layout/*.tcl)
+	@test -f "$(MAGICRC)" || (echo "layout: no sky130A kit found under PDK_ROOT=$(PDK_ROOT) (no $(MAGICRC))" >&2; exit 1)
 	mkdir -p build/lna
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) designs/lna/layout/lna.tcl < /dev/null > build/lna/layout.log 2>&1 || (tail -30 build/lna/layout.log; exit 1)
@@ -61,3 +67,5 @@ test:
 
 clean:
 	rm -rf build
+
+FORCE:

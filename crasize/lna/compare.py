@@ -222,7 +222,7 @@ class Comparison:
 def compare(tables_folder, schematic, sizes_path=netlist.DESIGN / "sizes.toml", corner="tt", temperature=27,
             jobs=None, work=Path("build/spice/compare"), kit=devices.KIT):
     at = model.point(corner, temperature)
-    sizes = netlist.read_sizes(sizes_path)
+    sizes = netlist.checked(sizes_path)[1]
     if not Path(schematic).is_file():
         raise CompareError(f"{schematic}: no netlist; make netlist writes it")
     deck_list = decks(at, schematic, kit) + [model.elements_deck(sizes, at, kit)]

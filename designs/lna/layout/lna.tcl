@@ -1,4 +1,5 @@
-# Layout of the LNA. Every size comes from designs/lna/sizes.toml, read here in Tcl.
+# Layout of the LNA. Every size comes from designs/lna/sizes.toml, as the netlist writer
+# checked it and wrote it to build/lna/sizes.tcl.
 # The block is a stack of regions: MIM capacitors at the bottom and top, the two
 # common-centroid pairs in the middle, and two rows of single devices between them,
 # each row facing a routing channel.
@@ -9,7 +10,6 @@ set build [file join $root build lna]
 set gds [file join $build lna.gds]
 set scratch [file join $build layout]
 
-source [file join $here sizes.tcl]
 source [file join $here shapes.tcl]
 source [file join $here devices.tcl]
 source [file join $here route.tcl]
@@ -180,8 +180,15 @@ proc regions {sizes} {
 }
 
 proc build {} {
-    global scratch gds root
-    set sizes [sizes::read [file join $root designs lna sizes.toml]]
+    global scratch gds root build
+
+    # Checked sizes, never older than the sizes file
+    set checked [file join $build sizes.tcl]
+    if {![file isfile $checked]} {
+        error "$checked is missing; make layout checks the sizes and writes it"
+    }
+    uplevel #0 [list source $checked]
+    set sizes [sizes::current [file join $root designs lna sizes.toml]]
 
     file delete -force $scratch $gds
     file mkdir $scratch

@@ -35,6 +35,6 @@ Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OP
 
 ## Specification
 
-The locked specification is `signoff/lna.limits.toml`, a copy of the lock that is never edited here. It is refreshed with `rsync -rl --exclude pending ../shared/lock/ .`. The project's sign-off configuration `signoff/lna.toml` includes it and names the netlist, layout, benches and planted faults. Device sizes live only in `designs/lna/sizes.toml`.
+The locked specifications are `signoff/lna.limits.toml` and, for the brown-out monitor of the next release, `signoff/bom.limits.toml`. Both are copies of the lock that are never edited here, refreshed with `rsync -rl --exclude pending ../shared/lock/ .`. The project's sign-off configuration `signoff/lna.toml` includes the first and names the netlist, layout, benches and planted faults. Device sizes live only in `designs/lna/sizes.toml`. The netlist writer checks them against the kit's model bins and device generators and refuses any size outside them. The layout generator reads them only as the writer has checked them, from `build/lna/sizes.tcl`.
 
 The design is described in `doc/lna.md`, and the findings of the design review are tabled in `doc/design_review.rst`.

@@ -27,7 +27,13 @@ proc lay::macro {cell side pins} {
 # in columns from the left and the box of its active area
 proc lay::fingers {cell model w l nf topc botc} {
     set pfet [string match *pfet* $model]
-    set path [kit_cell $cell $model [list w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc]]
+
+    # Below 0.26 um the kit's generator moves every other gate contact of a multi-finger
+    # device to the far side of the diffusion, where our drain wiring runs. We keep the
+    # contacts in one row and stretch the finger pitch to that of a 0.26 um gate instead.
+    set parameters [list w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
+        min_allc 0 min_effl [expr {max($l, 0.26)}]]
+    set path [kit_cell $cell $model $parameters]
     set contacts [columns [mag_rects $path [expr {$pfet ? "pdiffc" : "ndiffc"}]]]
     set gates [columns [mag_rects $path polycont]]
     if {[llength $contacts] != $nf + 1 || [llength $gates] != $nf} {
@@ -258,8 +264,9 @@ proc lay::caps {name w l ny top bottom side} {
     set xb [expr {$mx2 - 0.8}]
     rect m3 [expr {$xb - 0.2}] [expr {$edge - $direction * 0.5}] [expr {$xb + 0.2}] $far
 
-    # Top plate
-    set xt [expr {[lindex $plate 0] + 2.0}]
+    # Top plate, 2 um in from its left edge, or at its middle on a unit too narrow for that
+    lassign $plate px1 - px2
+    set xt [expr {round(min($px1 + 2.0, ($px1 + $px2) / 2.0) / $lay::grid) * $lay::grid}]
     set yv [expr {$edge + $direction * 2.0}]
     set inner [expr {$side eq "bottom" ? [lindex $plate 1] + 0.5 : [lindex $plate 3] - 0.5}]
     rect m4 [expr {$xt - 0.2}] $inner [expr {$xt + 0.2}] $yv
@@ -269,12 +276,10 @@ proc lay::caps {name w l ny top bottom side} {
     return [macro $name $side [list [list $top $xt m3] [list $bottom $xb m3]]]
 }
 
-# A high_po resistor as an even number of equal segments in series, so that both
-# ends rise to the top edge.
+# A high_po resistor as equal segments in series, with both ends rising to the top
+# edge. An odd count leaves the far end at the bottom, and a riser beside the last
+# segment brings it up.
 proc lay::resistor {name model l segments a b} {
-    if {$segments % 2} {
-        error "$name: the segment count must be even"
-    }
     set length [expr {round($l / $segments / $lay::grid) * $lay::grid}]
     set path [kit_cell ${name}_device $model [list l $length nx $segments m 1 guard 0]]
     set heads [dict create]
@@ -300,11 +305,22 @@ proc lay::resistor {name model l segments a b} {
         rect m1 $x1 $y1 $x2 $y2
     }
     set pins {}
-    foreach i [list 0 [expr {$segments - 1}]] net [list $a $b] {
-        lassign [dict get [lindex $heads $i] top] x1 y1 x2 y2
+    lassign [dict get [lindex $heads 0] top] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $top
+    lappend pins [list $a $x m1]
+
+    set last [lindex $heads end]
+    if {$segments % 2} {
+        lassign [dict get $last bottom] x1 y1 x2 y2
+        set x [expr {$x2 + 0.4}]
+        rect m1 $x1 $y1 [expr {$x + 0.115}] $y2
+        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $top
+    } else {
+        lassign [dict get $last top] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
         rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $top
-        lappend pins [list $net $x m1]
     }
+    lappend pins [list $b $x m1]
     return [macro $name top $pins]
 }

@@ -79,7 +79,7 @@ def main(argv=None):
         elif arguments.command == "noise":
             noise_lna(arguments)
     except (netlist.SizesError, devices.TableError, spice.SpiceError, model.ModelError,
-            compare.CompareError, noise.NoiseError) as error:
+            compare.CompareError, noise.NoiseError, OSError) as error:
         print(f"crasize: {error}", file=sys.stderr)
         return 1
     return 0
@@ -94,7 +94,7 @@ def model_points(arguments):
               and (not arguments.temp or at.temperature in arguments.temp)]
     if not chosen:
         raise model.ModelError("no point of the specification matches the corners and temperatures given")
-    sizes = netlist.read_sizes(arguments.sizes)
+    sizes = netlist.checked(arguments.sizes)[1]
     decks = [model.elements_deck(sizes, at) for at in chosen]
     results = spice.run(decks, jobs=arguments.jobs, work=Path("build/spice/model"))
     bounds = model.limits()

@@ -64,14 +64,22 @@ def read_vectors(path):
     rows = spice.numbers(lines[1:], len(names), path, MeasureError, first=2)
     if not rows:
         raise MeasureError(f"{path}: no data")
-    return named_vectors(names, np.array(rows))
+    return named_vectors(names, np.array(rows), path)
 
 
-def named_vectors(names, table):
-    """The columns of a wrdata table by name, as read_vectors gives them."""
+def named_vectors(names, table, where="wrdata table"):
+    """The columns of a wrdata table by name, as read_vectors gives them.
+
+    A name heads one column, or two side by side for a complex vector. Any other repeat fails,
+    since it can't be told which columns the name means.
+    """
     vectors, column = {"scale": table[:, 0]}, 1
     while column < len(names):
         name = names[column].lower()
+        if name in vectors:
+            count = sum(other.lower() == name for other in names[1:])
+            raise MeasureError(f"{where}: the header names {name} in {count} columns, where a vector has one, "
+                               f"or two side by side if complex")
         if column + 1 < len(names) and names[column + 1].lower() == name:
             vectors[name] = table[:, column] + 1j * table[:, column + 1]
             column += 2
@@ -112,6 +120,18 @@ def _between(x0, x1, y0, y1, y):
     return x0 + (y - y0) * (x1 - x0) / (y1 - y0)
 
 
+def _finite(values, what, name, frequency):
+    bad = np.nonzero(~np.isfinite(values))[0]
+    if len(bad):
+        raise MeasureError(f"{what}: {name} is not finite at {frequency[bad[0]]:g} Hz")
+
+
+def _nonzero(values, what, name, frequency):
+    bad = np.nonzero(values == 0)[0]
+    if len(bad):
+        raise MeasureError(f"{what}: {name} is zero at {frequency[bad[0]]:g} Hz")
+
+
 # Band
 
 def band(frequency, gain, mid=MID_HZ, drop=BAND_DROP_DB, what="gain"):
@@ -120,9 +140,9 @@ def band(frequency, gain, mid=MID_HZ, drop=BAND_DROP_DB, what="gain"):
     Each edge is interpolated linearly in dB against log frequency.
     """
     _increasing(frequency, "frequency", what)
+    _finite(gain, what, "the gain", frequency)
     magnitude = np.abs(gain)
-    if np.any(magnitude <= 0):
-        raise MeasureError(f"{what}: the gain is zero at some frequency")
+    _nonzero(magnitude, what, "the gain", frequency)
     decibels = 20 * np.log10(magnitude)
     mid_db = _at_log(frequency, decibels, mid, what)
     level = mid_db - drop
@@ -159,6 +179,7 @@ def noise(frequency, density, spots=NOISE_SPOTS_HZ, span=NOISE_BAND_HZ, what="no
     trapezoids in linear frequency.
     """
     _increasing(frequency, "frequency", what)
+    _finite(density, what, "the noise density", frequency)
     if np.any(density <= 0):
         raise MeasureError(f"{what}: the noise density is zero or negative at some frequency")
     log_density = np.log10(density)
@@ -174,7 +195,7 @@ def noise(frequency, density, spots=NOISE_SPOTS_HZ, span=NOISE_BAND_HZ, what="no
 
 # Loop gain
 
-def tian_loop_gain(voltage_run, current_run):
+def tian_loop_gain(voltage_run, current_run, frequency=None, what="loop gain"):
     """Loop gain T from the two runs of Tian's double injection at the out-fb break.
 
     The probe has the form given under "Tian's Method" in the page "Loop Gain Simulation", after
@@ -192,10 +213,21 @@ def tian_loop_gain(voltage_run, current_run):
     T is the same with the probe turned round, 1 + T = S/(y_ff + y_oo) is zero at the closed
     loop's poles, and for a unilateral loop (y_fo = 0) T = y_of/(y_ff + y_oo) is the return
     ratio. T is positive at low frequency for negative feedback.
+
+    Where 1 - Q is zero, or T is not finite, the runs give no loop gain and MeasureError names
+    the first such point, by its frequency where one is given.
     """
     (v1, i1), (v2, i2) = voltage_run, current_run
-    q = 2 * (i1 * v2 - v1 * i2) + v1 + i2
-    return q / (1 - q)
+    with np.errstate(all="ignore"):
+        q = np.asarray(2 * (i1 * v2 - v1 * i2) + v1 + i2)
+        remainder = 1 - q
+        loop = q / np.where(remainder == 0, 1, remainder)
+    for bad, fault in ((remainder == 0, "1 - Q is zero"), (~np.isfinite(loop), "the loop gain is not finite")):
+        if np.any(bad):
+            index = int(np.flatnonzero(bad)[0])
+            at = f"point {index + 1}" if frequency is None else f"{frequency[index]:g} Hz"
+            raise MeasureError(f"{what}: {fault} at {at}")
+    return loop[()]
 
 
 def _phase_degrees(loop):
@@ -212,9 +244,9 @@ def stability(frequency, loop, what="loop gain"):
     does. Crossings are interpolated linearly against log frequency.
     """
     _increasing(frequency, "frequency", what)
+    _finite(loop, what, "the loop gain", frequency)
     magnitude = np.abs(loop)
-    if np.any(magnitude <= 0):
-        raise MeasureError(f"{what}: the loop gain is zero at some frequency")
+    _nonzero(magnitude, what, "the loop gain", frequency)
     decibels, phase, logs = 20 * np.log10(magnitude), _phase_degrees(loop), np.log10(frequency)
 
     crossings = []
@@ -255,6 +287,29 @@ def settle_time(time, values, target, band, start, what="signal"):
     return max(0.0, float(_between(time[last], time[last + 1], values[last], values[last + 1], edge)) - start)
 
 
+# Power-on release
+
+def release_time(time, values, level, start, what="por"):
+    """Time after start from which values stay below level to the end of the run, having risen above it.
+
+    The last fall through level is interpolated linearly between samples. A signal that never
+    rises, is still high at the end, or falls for the last time before start fails.
+    """
+    _increasing(time, "time", what)
+    above = values > level
+    if not above.any():
+        raise MeasureError(f"{what} never rises through {level:g} V, so the bypass never closes")
+    if above[-1]:
+        raise MeasureError(f"{what} is still above {level:g} V when the run ends at {time[-1] * 1e6:g} us, "
+                           f"so the bypass never opens")
+    last = int(np.nonzero(above)[0][-1])
+    fall = float(_between(time[last], time[last + 1], values[last], values[last + 1], level))
+    if fall <= start:
+        raise MeasureError(f"{what} falls through {level:g} V for the last time at {fall * 1e6:g} us, "
+                           f"before the supply ramp ends at {start * 1e6:g} us")
+    return fall - start
+
+
 # Compression
 
 def fundamental(time, values, frequency, start, cycles, what="run", samples=DR_SAMPLES_PER_CYCLE):
@@ -274,7 +329,10 @@ def stepped_gains(time, source, output, frequency=DR_HZ, per_step=DR_CYCLES_PER_
     _increasing(time, "time", what)
     period = 1 / frequency
     steps = round(time[-1] / (per_step * period))
-    if steps < 2 or abs(steps * per_step * period - time[-1]) > 0.01 * period:
+    if steps < 2:
+        raise MeasureError(f"{what}: the run ends at {time[-1] * 1e6:g} us and holds {steps} steps of {per_step} "
+                           f"cycles at {frequency / 1e6:g} MHz, where compression needs at least two")
+    if abs(steps * per_step * period - time[-1]) > 0.01 * period:
         raise MeasureError(f"{what}: the run ends at {time[-1] * 1e6:g} us, not after a whole number of steps of "
                            f"{per_step} cycles at {frequency / 1e6:g} MHz")
     amplitudes, gains = [], []
@@ -315,7 +373,9 @@ def compression_point(amplitudes, gains_db, drop=COMPRESSION_DB, what="compressi
 def measure_ac(folder):
     path = folder / "ac.txt"
     vectors = read_vectors(path)
-    gain = vector(vectors, "v(out)", path) / vector(vectors, "v(ant)", path)
+    antenna = vector(vectors, "v(ant)", path)
+    _nonzero(antenna, path, "v(ant)", vectors["scale"])
+    gain = vector(vectors, "v(out)", path) / antenna
     _covers(vectors["scale"], AC_SPAN_HZ, path)
     mid_db, low, high = band(vectors["scale"], gain, what=str(path))
     return {"gain_mid_db": mid_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
@@ -358,8 +418,8 @@ def measure_stb(folder):
     other, current_run = _stb_run(folder / "stb_current.txt")
     if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-9):
         raise MeasureError(f"{folder / 'stb_current.txt'}: its frequencies are not those of stb_voltage.txt")
-    loop = tian_loop_gain(voltage_run, current_run)
     what = f"{folder / 'stb_voltage.txt'} and stb_current.txt"
+    loop = tian_loop_gain(voltage_run, current_run, frequency, what=what)
     margin, crossover, gain_margin = stability(frequency, loop, what=what)
     if gain_margin is None:
         gain_margin = f"none, the loop phase never reaches -180 degrees up to {frequency[-1] / 1e6:g} MHz"
@@ -390,7 +450,11 @@ def measure_startup(folder):
     }
     figures = {name: settle_time(time, values, target, width, ramp_end, what=f"{tran_path}: {label}") * 1e6
                for name, (label, values, target, width) in signals.items()}
-    return {"settle_us": max(figures.values()), **figures}
+
+    # por high closes the bypass switches, and its fall through half the supply opens them.
+    release = release_time(time, vector(run, "v(xdut.por)", tran_path), at_op["v(vdd)"] / 2, ramp_end,
+                           what=f"{tran_path}: v(xdut.por)")
+    return {"settle_us": max(figures.values()), **figures, "release_us": release * 1e6}
 
 
 def measure_dr(folder):
@@ -422,6 +486,11 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 1
+    for name, value in figures.items():
+        if not isinstance(value, str) and not math.isfinite(value):
+            print(f"measure: error: {folder}: {args.bench} figure {name} is {value}, not a finite number",
+                  file=sys.stderr)
+            return 1
 
     # A figure that has no value (gm_db without a -180 degree crossing) is printed as a note
     # without "=", so that nothing reads it as a number.

@@ -1,6 +1,8 @@
 import importlib.util
+import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from crasize.measure import MeasureError
@@ -76,3 +78,96 @@ def test_two_pole_stand_in_against_hand_margin(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert abs(float(figures["pm_deg"]) - 52.56) < 0.5
     assert abs(float(figures["fc_mhz"]) - 78.6) < 1.0
+
+
+# The run, with the probe's output written by a stand-in for ngspice
+
+def cmloop_output(path, start, stop):
+    """cmloop.txt as the deck writes it, for the two-pole loop above, over start to stop at 50 points a decade."""
+    frequency = np.logspace(np.log10(start), np.log10(stop), round(50 * np.log10(stop / start)) + 1)
+    loop = 100 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 100e6))
+    lines = [" frequency v(xdut.x) v(xdut.x) v(xdut.y) v(xdut.y)"]
+    lines += [" ".join(f"{value:.10e}" for value in (f, -t.real, -t.imag, -t.real, -t.imag)) for f, t in zip(frequency, loop)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch, fake_ngspice):
+    """A run folder with a header and the two-pole netlist, and an ngspice that copies a prepared cmloop.txt."""
+    run = tmp_path / "run"
+    run.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text((CASES / "cmloop_two_pole.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    prepared = tmp_path / "prepared.txt"
+    fake_ngspice(f'cp "{prepared}" cmloop.txt\necho "No. of Data Rows : 351"\n')
+    return prepared
+
+
+@pytest.mark.parametrize("start, stop, passes", [
+    (1e3, 1e10, True),
+    # The crossover, 78.6 MHz, lies inside each of these, so only the span can refuse them.
+    (1e3, 100e6, False),
+    (1.02e3, 1e10, False),
+    (1e3, 0.98e10, False),
+])
+def test_sweep_must_cover_the_decks_span(signoff_run, capsys, start, stop, passes):
+    cmloop_output(signoff_run, start, stop)
+    assert cmloop.main() == (0 if passes else 1)
+    captured = capsys.readouterr()
+    if passes:
+        assert "pm_deg = 52.5" in captured.out or "pm_deg = 52.6" in captured.out
+    else:
+        assert captured.out == ""
+        assert "cmloop.txt: the sweep runs from" in captured.err
+
+
+def test_garbled_output_fails(signoff_run, capsys):
+    cmloop_output(signoff_run, 1e3, 1e10)
+    signoff_run.write_bytes(signoff_run.read_bytes()[:-200])
+    assert cmloop.main() == 1
+    assert "cmloop.txt" in capsys.readouterr().err
+
+
+def test_error_in_the_log_fails(signoff_run, capsys, fake_ngspice):
+    cmloop_output(signoff_run, 1e3, 1e10)
+    fake_ngspice(f'cp "{signoff_run}" cmloop.txt\necho "Error: no such vector v(xdut.x)"\n')
+    assert cmloop.main() == 1
+    assert "cmloop.out" in capsys.readouterr().err
+
+
+def test_netlist_that_is_not_utf8_fails(signoff_run, capsys, monkeypatch):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    netlist.write_bytes(netlist.read_bytes().replace(b"Two-pole", b"Two-p\xf4le"))
+    assert cmloop.main() == 1
+    error = capsys.readouterr().err
+    assert f"{netlist}: not UTF-8" in error
+    assert "Traceback" not in error
+
+
+def test_missing_netlist_fails(signoff_run, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_run.parent / "nothing.spice"))
+    assert cmloop.main() == 1
+    assert "nothing.spice: No such file or directory" in capsys.readouterr().err
+
+
+def test_netlist_that_cannot_be_read_fails(signoff_run, capsys, monkeypatch):
+    folder = signoff_run.parent / "netlist_folder.spice"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder))
+    assert cmloop.main() == 1
+    assert f"{folder}: Is a directory" in capsys.readouterr().err
+
+
+def test_output_that_is_not_utf8_fails(signoff_run, capsys):
+    cmloop_output(signoff_run, 1e3, 1e10)
+    signoff_run.write_bytes(signoff_run.read_bytes().replace(b"e+03", b"e+\xf43", 1))
+    assert cmloop.main() == 1
+    error = capsys.readouterr().err
+    assert "cmloop.txt: line 2 is not numbers" in error
+    assert "Traceback" not in error

@@ -1,6 +1,7 @@
 """Tests of crasize.measure on data written here, with answers that follow from the data."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -72,6 +73,18 @@ def test_garbled_files_fail(tmp_path, body, message):
     assert "ac.txt" in str(raised.value)
 
 
+@pytest.mark.parametrize("header, message", [
+    ("frequency v(out) v(out) v(ant) v(ant) v(ant)", r"names v\(ant\) in 3 columns"),
+    ("frequency v(ant) v(out) v(ant)", r"names v\(ant\) in 2 columns"),
+])
+def test_header_that_repeats_a_name_fails(tmp_path, header, message):
+    path = tmp_path / "ac.txt"
+    rows = [f"{frequency:.3e}" + " 1.0e+00" * (len(header.split()) - 1) for frequency in (1e3, 1e4)]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="ac.txt: the header " + message):
+        measure.read_vectors(path)
+
+
 def test_ac_sweep_that_starts_late_fails(tmp_path):
     frequency = sweep(1e4, 1e9)
     gain = 10 / (1 + 1e4 / (1j * frequency))
@@ -121,10 +134,51 @@ def test_command_reads_signoff_dir(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == "idd_ua = 310\n"
 
 
-def test_supply_that_delivers_nothing_fails(tmp_path):
-    write_vectors(tmp_path / "op.txt", [0.0], {"i(vvdd)": [2e-6]}, scale_name="v(vdd)")
-    with pytest.raises(MeasureError, match="delivers -2 uA"):
+@pytest.mark.parametrize("current, delivers", [(-1e-12, True), (0.0, False), (1e-12, False)])
+def test_supply_current_just_past_zero(tmp_path, current, delivers):
+    write_vectors(tmp_path / "op.txt", [0.0], {"i(vvdd)": [current]}, scale_name="v(vdd)")
+    if delivers:
+        assert measure.measure_op(tmp_path)["idd_ua"] == pytest.approx(1e-6, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="op.txt: the vdd source delivers .* uA, no current"):
+            measure.measure_op(tmp_path)
+
+
+def test_op_without_its_supply_current_fails(tmp_path):
+    write_vectors(tmp_path / "op.txt", [0.0], {"i(vbias)": [-310e-6]}, scale_name="v(vdd)")
+    with pytest.raises(MeasureError, match=r"op.txt: no vector i\(vvdd\)"):
         measure.measure_op(tmp_path)
+
+
+def test_noise_without_its_spectrum_fails(tmp_path):
+    frequency = sweep(1e4, 1e8)
+    write_vectors(tmp_path / "noise.txt", frequency, {"onoise_spectrum": np.full(len(frequency), 4e-8)})
+    with pytest.raises(MeasureError, match="noise.txt: no vector inoise_spectrum"):
+        measure.measure_noise(tmp_path)
+
+
+@pytest.mark.parametrize("bench, span", [("ac", measure.AC_SPAN_HZ), ("stb", measure.STB_SPAN_HZ)])
+@pytest.mark.parametrize("start_factor, stop_factor, covered", [
+    (1 + 0.5e-9, 1 - 0.5e-9, True),
+    (1 + 2e-9, 1, False),
+    (1, 1 - 2e-9, False),
+])
+def test_sweep_just_inside_and_just_past_each_end(bench, span, start_factor, stop_factor, covered):
+    frequency = np.array([span[0] * start_factor, 1e6, span[1] * stop_factor])
+    if covered:
+        measure._covers(frequency, span, f"{bench}.txt")
+    else:
+        with pytest.raises(MeasureError, match=f"{bench}.txt: the sweep runs from .* not over its deck's"):
+            measure._covers(frequency, span, f"{bench}.txt")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_command_refuses_a_figure_that_is_not_finite(monkeypatch, tmp_path, capsys, value):
+    monkeypatch.setitem(measure.BENCHES, "op", lambda folder: {"idd_ua": 310.0, "other": value})
+    assert measure.main(["op", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert f"other is {value}" in output.err
 
 
 # Band
@@ -142,16 +196,18 @@ def test_band_edges_of_a_high_pass_and_a_low_pass():
     assert high == pytest.approx(99.8539e6, rel=1e-3)
 
 
-def test_band_takes_the_crossing_nearest_mid():
-    # Dips of -10 dB at 1 kHz and -6 dB at 100 kHz, and a fall from 0 dB at 100 MHz to -6 dB at
-    # 200 MHz and -20 dB beyond. The crossings nearest 3 MHz are halfway through the -6 dB slopes,
-    # at 10^5.5 Hz and 10^8.15 Hz.
+@pytest.mark.parametrize("near_db, far_db", [(-6, -10), (-10, -6)])
+def test_band_takes_the_crossing_nearest_mid(near_db, far_db):
+    # Each side has a dip near 3 MHz, at 100 kHz and at 30 MHz, and a deeper or shallower one
+    # further out, at 1 kHz and at 1 GHz. The -3 dB crossings nearest 3 MHz lie on the near dips'
+    # inner slopes, which span a decade below and half a decade above.
     frequency = sweep(100, 1e9)
-    decibels = np.interp(np.log10(frequency), [2, 3, 4, 5, 6, 8, 8.3, 8.5, 9], [0, -10, 0, -6, 0, 0, -6, -20, -20])
+    decibels = np.interp(np.log10(frequency), [2, 3, 4, 5, 6, 7, 7.5, 8, 8.5, 9],
+                         [0, far_db, 0, near_db, 0, 0, near_db, 0, 0, far_db])
     mid_db, low, high = measure.band(frequency, 10 ** (decibels / 20))
     assert mid_db == pytest.approx(0)
-    assert low == pytest.approx(10 ** 5.5, rel=1e-6)
-    assert high == pytest.approx(10 ** 8.15, rel=1e-6)
+    assert low == pytest.approx(10 ** (6 - 3 / abs(near_db)), rel=1e-6)
+    assert high == pytest.approx(10 ** (7 + 1.5 / abs(near_db)), rel=1e-6)
 
 
 @pytest.mark.parametrize("drop_db, found", [(2.99, False), (3.01, True)])
@@ -167,11 +223,47 @@ def test_low_edge_just_inside_and_just_past_the_sweep(drop_db, found):
             measure.band(frequency, 10 ** (decibels / 20))
 
 
-def test_band_without_an_upper_edge_fails():
+@pytest.mark.parametrize("drop_db, found", [(2.99, False), (3.01, True)])
+def test_upper_edge_just_missed_and_just_made(drop_db, found):
+    # The gain is flat from 10 kHz and falls drop_db from 100 MHz to the end of the sweep.
     frequency = sweep(100, 1e9)
-    decibels = np.interp(np.log10(frequency), [2, 4, 9], [-20, 0, -2.9])
-    with pytest.raises(MeasureError, match="between 3 MHz and 1000 MHz"):
-        measure.band(frequency, 10 ** (decibels / 20))
+    decibels = np.interp(np.log10(frequency), [2, 4, 8, 9], [-20, 0, 0, -drop_db])
+    if found:
+        _, _, high = measure.band(frequency, 10 ** (decibels / 20))
+        assert high == pytest.approx(10 ** (8 + 3 / 3.01), rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="never falls 3 dB below .* between 3 MHz and 1000 MHz"):
+            measure.band(frequency, 10 ** (decibels / 20))
+
+
+@pytest.mark.parametrize("value", [math.inf, math.nan])
+def test_band_of_a_gain_that_is_not_finite_fails(value):
+    frequency = sweep(100, 1e9)
+    gain = (1j * frequency / 1e4) / (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / 1e8)
+    gain[200] = value
+    with pytest.raises(MeasureError, match="ac.txt: the gain is not finite at 1e\\+06 Hz"):
+        measure.band(frequency, gain, what="ac.txt")
+
+
+def write_ac(folder, antenna):
+    frequency = sweep(100, 1e9)
+    gain = 10 * (1j * frequency / 1.45e5) / (1 + 1j * frequency / 1.45e5) / (1 + 1j * frequency / 1e8)
+    return write_vectors(folder / "ac.txt", frequency, {"v(out)": gain * antenna, "v(ant)": antenna})
+
+
+def test_ac_gain_of_a_clean_antenna_drive(tmp_path):
+    # The -3 dB edge solved from |H| by bisection is 0.144876 MHz.
+    write_ac(tmp_path, np.ones(351, complex))
+    assert measure.measure_ac(tmp_path)["f_low_mhz"] == pytest.approx(0.144876, rel=1e-3)
+
+
+def test_antenna_drive_with_a_zero_fails(tmp_path):
+    # One point of v(ant) at zero, at 1 MHz, above the lower edge
+    antenna = np.ones(351, complex)
+    antenna[200] = 0
+    write_ac(tmp_path, antenna)
+    with pytest.raises(MeasureError, match=r"ac.txt: v\(ant\) is zero at 1e\+06 Hz"):
+        measure.measure_ac(tmp_path)
 
 
 # Noise
@@ -198,10 +290,29 @@ def test_noise_band_outside_the_sweep_fails():
         measure.noise(frequency, np.full(len(frequency), 4e-9))
 
 
-def test_zero_noise_fails():
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_zero_or_negative_noise_fails(value):
     frequency = sweep(1e4, 1e8)
+    density = np.full(len(frequency), 4e-9)
+    density[100] = value
     with pytest.raises(MeasureError, match="zero or negative"):
-        measure.noise(frequency, np.zeros(len(frequency)))
+        measure.noise(frequency, density)
+
+
+def test_noise_density_that_is_not_finite_fails():
+    frequency = sweep(1e4, 1e8)
+    density = np.full(len(frequency), 4e-9)
+    density[100] = math.nan
+    with pytest.raises(MeasureError, match="noise.txt: the noise density is not finite at 1e\\+06 Hz"):
+        measure.noise(frequency, density, what="noise.txt")
+
+
+@pytest.mark.parametrize("index, value", [(100, 1.0e6), (100, 0.9e6)])
+def test_noise_frequency_that_does_not_increase_fails(index, value):
+    frequency = sweep(1e4, 1e8)
+    frequency[index + 1] = value
+    with pytest.raises(MeasureError, match="noise.txt: the frequency does not increase"):
+        measure.noise(frequency, np.full(len(frequency), 4e-9), what="noise.txt")
 
 
 # Loop gain
@@ -306,14 +417,21 @@ def test_phase_past_minus_180_gives_a_negative_margin():
     assert gain_margin < 0
 
 
-def test_stb_prints_that_there_is_no_gain_margin(tmp_path, capsys):
-    frequency = sweep()
-    loop = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
-    # Runs that give this loop gain: a unilateral two-port with y_ff = 0, y_oo = 1, y_of = T.
+def write_stb(folder, frequency, loop):
+    """Probe runs that give the loop gain: a unilateral two-port with y_ff = 0, y_oo = 1, y_of = T."""
     voltage_run, current_run = zip(*(probe_runs([[0, 0], [gain, 1]]) for gain in loop))
     for name, runs in (("stb_voltage.txt", voltage_run), ("stb_current.txt", current_run)):
         v, i = zip(*runs)
-        write_vectors(tmp_path / name, frequency, {"v(fb)": np.array(v), "i(vprobe)": np.array(i)})
+        write_vectors(folder / name, frequency, {"v(fb)": np.array(v), "i(vprobe)": np.array(i)})
+
+
+def two_pole_loop(frequency):
+    return 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+
+
+def test_stb_prints_that_there_is_no_gain_margin(tmp_path, capsys):
+    frequency = sweep()
+    write_stb(tmp_path, frequency, two_pole_loop(frequency))
     assert measure.main(["stb", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("pm_deg = 51.9")
@@ -321,29 +439,141 @@ def test_stb_prints_that_there_is_no_gain_margin(tmp_path, capsys):
     assert lines[2].startswith("fc_mhz = 0.786")
 
 
+def test_stb_where_the_injected_current_all_returns_fails(tmp_path, capsys):
+    # At 100 Hz the current run returns all of its 1 A through the probe and the voltage run
+    # gives nothing, so Q is exactly 1 and T = Q/(1 - Q) has no value.
+    frequency = sweep()
+    write_stb(tmp_path, frequency, two_pole_loop(frequency))
+    for name, first in (("stb_voltage.txt", " 0 0 0 0"), ("stb_current.txt", " 1e-3 0 1 0")):
+        lines = (tmp_path / name).read_text().splitlines(keepends=True)
+        (tmp_path / name).write_text(lines[0] + f" 1e2{first}\n" + "".join(lines[2:]))
+    assert measure.main(["stb", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert f"{tmp_path / 'stb_voltage.txt'} and stb_current.txt: 1 - Q is zero at 100 Hz" in output.err
+
+
+def test_loop_gain_where_q_is_one_fails():
+    with pytest.raises(MeasureError, match="loop gain: 1 - Q is zero at point 1"):
+        measure.tian_loop_gain((0.0, 0.0), (1e-3, 1.0))
+
+
+@pytest.mark.parametrize("huge", [1e200, -1e200])
+def test_loop_gain_that_overflows_fails(huge):
+    frequency = np.array([1e2, 1e3])
+    voltage_run = (np.array([huge, 0.5]), np.array([huge, 0.1]))
+    current_run = (np.array([huge, 0.2]), np.array([0.3, 0.4]))
+    with pytest.raises(MeasureError, match="stb files: the loop gain is not finite at 100 Hz"):
+        measure.tian_loop_gain(voltage_run, current_run, frequency, what="stb files")
+
+
+@pytest.mark.parametrize("missing", ["stb_voltage.txt", "stb_current.txt"])
+def test_stb_without_one_of_its_files_fails(tmp_path, missing):
+    frequency = sweep()
+    write_stb(tmp_path, frequency, two_pole_loop(frequency))
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError, match=f"{missing}: no such file"):
+        measure.measure_stb(tmp_path)
+
+
+@pytest.mark.parametrize("change", ["fewer points", "shifted points"])
+def test_stb_runs_at_different_frequencies_fail(tmp_path, change):
+    frequency = sweep()
+    write_stb(tmp_path, frequency, two_pole_loop(frequency))
+    other = tmp_path / "other"
+    other.mkdir()
+    if change == "fewer points":
+        changed = np.delete(frequency, 100)
+    else:
+        changed = frequency.copy()
+        changed[100] *= 1 + 1e-6
+    write_stb(other, changed, two_pole_loop(changed))
+    (other / "stb_current.txt").replace(tmp_path / "stb_current.txt")
+    with pytest.raises(MeasureError, match="stb_current.txt: its frequencies are not those of stb_voltage.txt"):
+        measure.measure_stb(tmp_path)
+
+
+def test_stb_sweep_that_ends_early_fails(tmp_path):
+    frequency = sweep(100, 1e9)
+    write_stb(tmp_path, frequency, two_pole_loop(frequency))
+    with pytest.raises(MeasureError, match=r"stb_voltage.txt: the sweep runs from 100 to 1e\+09 Hz"):
+        measure.measure_stb(tmp_path)
+
+
+@pytest.mark.parametrize("value", [0, math.nan, math.inf])
+def test_loop_gain_that_is_zero_or_not_finite_fails(value):
+    frequency = sweep()
+    loop = two_pole_loop(frequency)
+    loop[300] = value
+    message = "is zero" if value == 0 else "is not finite"
+    with pytest.raises(MeasureError, match=f"loop gain: the loop gain {message} at 1e\\+08 Hz"):
+        measure.stability(frequency, loop)
+
+
 # Settling
 
-def write_startup(folder, out_offset, vcm_offset, gate_offset):
-    """Signals that approach offsets from their operating points with 50 us time constants."""
+STARTUP_OP = {"v(vdd)": 1.2, "v(out)": 0.6, "v(xdut.vcm)": 0.4, "v(xdut.gb1)": 0.5, "v(xdut.gb2)": 0.48}
+
+
+def write_startup(folder, out_offset=0.0, vcm_offset=0.0, gate_offset=0.0,
+                  por=((0, 0), (10e-6, 1.2), (299e-6, 1.2), (301e-6, 0), (1.2e-3, 0)), leave_out=()):
+    """Signals that approach offsets from their operating points with 50 us time constants.
+
+    por is piecewise linear between the (time, volts) points given. By default it rises with the
+    supply and falls through 0.6 V at 300 us, 290 us after the supply ramp ends.
+    """
     time = np.concatenate([np.linspace(1e-9, 10e-6, 101)[:-1], np.linspace(10e-6, 1.2e-3, 2381)])
     rise = 1 - np.exp(-time / 50e-6)
-    op = {"v(vdd)": 1.2, "v(out)": 0.6, "v(xdut.vcm)": 0.4, "v(xdut.gb1)": 0.5, "v(xdut.gb2)": 0.48}
-    write_vectors(folder / "startup_op.txt", [0.0], {name: [value] for name, value in op.items()}, scale_name="v(vdd)")
-    write_vectors(folder / "startup_tran.txt", time, {
+    point = {name: [value] for name, value in STARTUP_OP.items() if name not in leave_out}
+    write_vectors(folder / "startup_op.txt", [0.0], point, scale_name="v(vdd)")
+    run = {
         "v(vdd)": np.minimum(time / 10e-6, 1) * 1.2,
         "v(out)": (0.6 + out_offset) * rise,
         "v(xdut.vcm)": (0.4 + vcm_offset) * rise,
         "v(xdut.gb1)": (0.5 + gate_offset) * rise,
         "v(xdut.gb2)": 0.48 * rise,
-    }, scale_name="time")
+        "v(xdut.por)": np.interp(time, *zip(*por)),
+    }
+    run = {name: values for name, values in run.items() if name not in leave_out}
+    write_vectors(folder / "startup_tran.txt", time, run, scale_name="time")
 
 
 def test_startup_run_cut_short_fails(tmp_path):
-    write_startup(tmp_path, 0.0, 0.0, 0.0)
+    write_startup(tmp_path)
     path = tmp_path / "startup_tran.txt"
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[:-200]))
     with pytest.raises(MeasureError, match="startup_tran.txt: the run ends at 1100 us, before its deck's 1200 us"):
+        measure.measure_startup(tmp_path)
+
+
+@pytest.mark.parametrize("short_by, whole", [(0.5e-9, True), (2e-9, False)])
+def test_startup_run_just_whole_and_just_short(tmp_path, short_by, whole):
+    write_startup(tmp_path)
+    path = tmp_path / "startup_tran.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    last = lines[-1].split()
+    lines[-1] = " ".join([f" {1.2e-3 * (1 - short_by):.10e}"] + last[1:]) + "\n"
+    path.write_text("".join(lines))
+    if whole:
+        assert measure.measure_startup(tmp_path)["settle_us"] > 100
+    else:
+        with pytest.raises(MeasureError, match="startup_tran.txt: the run ends at 1200 us, before its deck's 1200 us"):
+            measure.measure_startup(tmp_path)
+
+
+def test_startup_without_its_run_fails(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "startup_tran.txt").unlink()
+    with pytest.raises(MeasureError, match="startup_tran.txt: no such file"):
+        measure.measure_startup(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(vdd)", "v(out)", "v(xdut.vcm)", "v(xdut.gb1)", "v(xdut.gb2)", "v(xdut.por)"])
+def test_startup_without_a_vector_fails(tmp_path, name):
+    write_startup(tmp_path, leave_out=[name])
+    file = "startup_tran.txt" if name == "v(xdut.por)" else "startup_op.txt"
+    with pytest.raises(MeasureError, match=rf"{file}: no vector {re.escape(name)}"):
         measure.measure_startup(tmp_path)
 
 
@@ -352,6 +582,17 @@ def test_settle_of_an_rc_step():
     time = np.linspace(0, 1e-3, 10001)
     settled = measure.settle_time(time, 1 - np.exp(-time / 50e-6), 1.0, 0.05, 10e-6)
     assert settled == pytest.approx(50e-6 * math.log(20) - 10e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [
+    # inside its band throughout
+    np.full(1001, 0.98),
+    # outside it until 5 us, before the ramp ends at 10 us
+    np.where(np.linspace(0, 1e-3, 1001) < 5e-6, 0.0, 0.98),
+])
+def test_settle_when_already_settled(values):
+    time = np.linspace(0, 1e-3, 1001)
+    assert measure.settle_time(time, values, 1.0, 0.05, 10e-6) == 0.0
 
 
 @pytest.mark.parametrize("signal", ["out", "vcm", "gate"])
@@ -370,6 +611,41 @@ def test_each_band_just_inside_and_just_past(tmp_path, signal, fraction, settles
     else:
         with pytest.raises(MeasureError, match="startup_tran.txt: .* never settles"):
             measure.measure_startup(tmp_path)
+
+
+# Power-on release
+
+@pytest.mark.parametrize("por, expected", [
+    # A linear fall through 0.6 V at 300 us
+    (((0, 0), (10e-6, 1.2), (299e-6, 1.2), (301e-6, 0), (1.2e-3, 0)), 290),
+    # A peak just above 0.6 V, left 0.001/0.601 of the way through the 2 us fall
+    (((0, 0), (10e-6, 0.601), (299e-6, 0.601), (301e-6, 0), (1.2e-3, 0)), 289 + 2 * 0.001 / 0.601),
+    # An end just below 0.6 V, reached 0.6/0.601 of the way through the fall
+    (((0, 0), (10e-6, 1.2), (299e-6, 1.2), (301e-6, 0.599), (1.2e-3, 0.599)), 289 + 2 * 0.6 / 0.601),
+    # A dip at 200 us, before the fall at 400 us
+    (((0, 0), (10e-6, 1.2), (199e-6, 1.2), (200e-6, 0), (201e-6, 1.2), (399e-6, 1.2), (401e-6, 0), (1.2e-3, 0)), 390),
+    # A fall at 300 us, a return at 500 us and a fall again at 700 us
+    (((0, 0), (10e-6, 1.2), (299e-6, 1.2), (301e-6, 0), (500e-6, 0), (501e-6, 1.2), (699e-6, 1.2), (701e-6, 0),
+      (1.2e-3, 0)), 690),
+])
+def test_release_time(tmp_path, por, expected):
+    write_startup(tmp_path, por=por)
+    assert measure.measure_startup(tmp_path)["release_us"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("por, message", [
+    (((0, 0), (10e-6, 0.599), (299e-6, 0.599), (301e-6, 0), (1.2e-3, 0)),
+     "never rises through 0.6 V, so the bypass never closes"),
+    (((0, 0), (10e-6, 1.2), (299e-6, 1.2), (301e-6, 0.601), (1.2e-3, 0.601)),
+     "is still above 0.6 V when the run ends at 1200 us, so the bypass never opens"),
+    (((0, 0), (10e-6, 1.2), (1.2e-3, 1.2)), "is still above 0.6 V when the run ends"),
+    (((0, 0), (5e-6, 0.9), (8e-6, 0), (1.2e-3, 0)),
+     "falls through 0.6 V for the last time at 6 us, before the supply ramp ends at 10 us"),
+])
+def test_release_that_never_comes_fails(tmp_path, por, message):
+    write_startup(tmp_path, por=por)
+    with pytest.raises(MeasureError, match=rf"startup_tran.txt: v\(xdut.por\) {message}"):
+        measure.measure_startup(tmp_path)
 
 
 # Compression
@@ -400,6 +676,63 @@ def test_settle_cycles_are_discarded():
     amplitudes, gains = measure.stepped_gains(time, source, output)
     assert amplitudes == pytest.approx([1e-3, 2e-3], rel=1e-4)
     assert gains == pytest.approx([20, 20], abs=1e-3)
+
+
+def stepped_run(amplitudes, gains_db, end=None, samples=512):
+    """Steps of 6 cycles at 3 MHz, each of its amplitude and its gain."""
+    amplitudes, gains = np.asarray(amplitudes, float), 10 ** (np.asarray(gains_db, float) / 20)
+    whole = len(amplitudes) * 6 / 3e6
+    end = whole if end is None else end
+    time = np.linspace(0, end, round(end * 3e6 * samples) + 1)
+    step = np.minimum(np.floor(time * 3e6 / 6 + 1e-9).astype(int), len(amplitudes) - 1)
+    source = amplitudes[step] * np.sin(2 * np.pi * 3e6 * time)
+    return time, source, gains[step] * source
+
+
+@pytest.mark.parametrize("late_by, whole", [(0.009, True), (0.011, False), (-0.011, False)])
+def test_run_end_just_inside_and_just_past_its_tolerance(late_by, whole):
+    time, source, output = stepped_run([1e-3, 2e-3], [20, 20], end=(12 + late_by) / 3e6)
+    if whole:
+        amplitudes, gains = measure.stepped_gains(time, source, output)
+        assert gains == pytest.approx([20, 20], abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="not after a whole number of steps"):
+            measure.stepped_gains(time, source, output)
+
+
+def test_run_that_ends_short_of_its_last_cycle_fails():
+    # Inside the 1% tolerance of the end, but the last step's cycles then reach past the run.
+    time, source, output = stepped_run([1e-3, 2e-3], [20, 20], end=(12 - 0.009) / 3e6)
+    with pytest.raises(MeasureError, match="reach outside the run"):
+        measure.stepped_gains(time, source, output)
+
+
+@pytest.mark.parametrize("change, steady", [(0.009, True), (0.011, False)])
+def test_amplitude_change_inside_a_step_at_its_tolerance(change, steady):
+    # The last cycle of the first step is driven change higher than the two before it.
+    time, source, output = stepped_run([1e-3, 2e-3], [20, 20])
+    last = (time * 3e6 >= 5 - 1e-9) & (time * 3e6 < 6 - 1e-9)
+    source[last] *= 1 + change
+    if steady:
+        amplitudes, _ = measure.stepped_gains(time, source, 10 * source)
+        assert amplitudes[0] == pytest.approx(1e-3 * (1 + change / 3), rel=1e-4)
+    else:
+        with pytest.raises(MeasureError, match="changes inside step 1"):
+            measure.stepped_gains(time, source, 10 * source)
+
+
+@pytest.mark.parametrize("cycles", [6, 3])
+def test_fewer_than_two_steps_fail(cycles):
+    time, source, output = stepped_run([1e-3], [20], end=cycles / 3e6)
+    with pytest.raises(MeasureError, match="holds [01] steps .* where compression needs at least two"):
+        measure.stepped_gains(time, source, output)
+
+
+def test_dr_without_its_noise_fails(tmp_path):
+    time, source, output = stepped_run([1e-3, 2e-3, 4e-3], [20, 20, 18])
+    write_vectors(tmp_path / "dr_tran.txt", time, {"v(ant)": source, "v(out)": output}, scale_name="time")
+    with pytest.raises(MeasureError, match="dr_noise.txt: no such file"):
+        measure.measure_dr(tmp_path)
 
 
 def test_steps_must_match_the_schedule():

@@ -2,20 +2,24 @@
 
 Each run is assembled as signoff assembles it: the corner's temperature, the stand-in in place
 of the cells, the deck less its title and .end, then the parameters, under the start-up file
-that signoff writes for this kit.
+that signoff writes for this kit. The startup bench also runs on the design's own schematic
+netlist in the kit, with and without a planted long power-on timer.
 """
 
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from crasize import measure
+from crasize.lna import compare, model, netlist
 from crasize.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -118,16 +122,25 @@ def test_stb_two_pole_loop(tmp_path):
     ({"tau_out": 50e-6, "tau_vcm": 100e-6, "tau_gb1": 30e-6, "tau_gb2": 40e-6}, (214.746, 528.703, 263.960)),
 ])
 def test_startup_settle_times(tmp_path, taus, expected):
-    run_bench(tmp_path, "startup", "settle_rc.spice", **taus)
+    # por falls through 0.6 V at 340 us, 330 us after the supply ramp.
+    run_bench(tmp_path, "startup", "startup_settle_rc.spice", por_release=340e-6, **taus)
     figures = measure.measure_startup(tmp_path)
     for name, value in zip(("out_settle_us", "vcm_settle_us", "gate_settle_us"), expected):
         assert figures[name] == pytest.approx(value, abs=0.1), name
     assert figures["settle_us"] == pytest.approx(max(expected), abs=0.1)
+    assert figures["release_us"] == pytest.approx(330, abs=0.01)
+
+
+def test_startup_where_the_bypass_never_opens_fails(tmp_path):
+    run_bench(tmp_path, "startup", "startup_settle_rc.spice", por_release=1.5e-3,
+              tau_out=50e-6, tau_vcm=20e-6, tau_gb1=30e-6, tau_gb2=80e-6)
+    with pytest.raises(MeasureError, match=r"startup_tran.txt: v\(xdut.por\) is still above 0.6 V when the run ends"):
+        measure.measure_startup(tmp_path)
 
 
 def test_reference_current_waits_and_follows_temperature(tmp_path):
     # rref of 20 kOhm reads 0.2 V (T + 273.15)/300.15 once the reference is on, after 101 us.
-    run_bench(tmp_path, "startup", "settle_rc.spice", temp=120,
+    run_bench(tmp_path, "startup", "startup_settle_rc.spice", temp=120, por_release=340e-6,
               tau_out=50e-6, tau_vcm=20e-6, tau_gb1=30e-6, tau_gb2=80e-6)
     point = measure.read_vectors(tmp_path / "startup_op.txt")
     run = measure.read_vectors(tmp_path / "startup_tran.txt")
@@ -135,6 +148,42 @@ def test_reference_current_waits_and_follows_temperature(tmp_path):
     before = run["scale"] < 100e-6
     assert np.max(np.abs(run["v(out)"][before])) < 1e-12
     assert run["v(out)"][-1] == pytest.approx(0.6 * 393.15 / 300.15, rel=1e-6)
+
+
+def spec_row(path, name):
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row["name"] == name]
+    assert len(rows) == 1, f"{path}: {len(rows)} rows named {name}"
+    return rows[0]
+
+
+def test_release_row_takes_the_startup_limit():
+    startup = spec_row(ROOT / "signoff" / "lna.limits.toml", "startup")
+    release = spec_row(ROOT / "signoff" / "lna.toml", "release_us")
+    assert release["figure"] == "startup.release_us"
+    assert release["max"] == startup["max"]
+    assert release["at"] == startup["at"]
+
+
+@pytest.mark.parametrize("patch", [None, "timer_long.patch"])
+def test_release_of_the_designed_and_a_long_timer(tmp_path, patch):
+    # The startup bench on the schematic netlist at tt and 27 C, as signoff assembles it
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=tmp_path, check=True)
+    design = tmp_path / "designs" / "lna"
+    netlist.write(design / "sizes.toml", design / "lna.spice.in", out_path=tmp_path / "lna.spice")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    ngspice(folder, "\n".join(compare.bench_text("startup", model.point("tt", 27), tmp_path / "lna.spice")) + "\n")
+
+    limit = spec_row(ROOT / "signoff" / "lna.toml", "release_us")["max"]
+    if patch is None:
+        assert measure.measure_startup(folder)["release_us"] < limit
+    else:
+        try:
+            assert measure.measure_startup(folder)["release_us"] > limit
+        except MeasureError as error:
+            assert "so the bypass never opens" in str(error)
 
 
 # op
@@ -177,7 +226,7 @@ def test_all_benches_on_the_lna_standin(tmp_path):
     for bench in ("ac", "noise", "op", "stb", "startup", "dr"):
         folder = tmp_path / bench
         folder.mkdir()
-        run_bench(folder, bench, "lna_standin.spice")
+        run_bench(folder, bench, "startup_lna_standin.spice", por_release=300e-6)
         done = subprocess.run([sys.executable, "-m", "crasize.measure", bench], cwd=ROOT, capture_output=True,
                               text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
         assert done.returncode == 0, done.stderr
@@ -195,5 +244,6 @@ def test_all_benches_on_the_lna_standin(tmp_path):
     assert 0 < printed["pm_deg"] < 180
     assert math.isnan(printed["gm_db"]) or printed["gm_db"] > 0
     assert 100 < printed["settle_us"] < 1000
+    assert printed["release_us"] == pytest.approx(290, abs=0.01)
     assert printed["settle_us"] == max(printed[name] for name in ("out_settle_us", "vcm_settle_us", "gate_settle_us"))
     assert 10 < printed["p1db_mv"] < 60 and 40 < printed["dr_db"] < 80

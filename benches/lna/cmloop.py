@@ -12,13 +12,23 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from crasize.measure import MeasureError, read_vectors, stability, vector
+from crasize.measure import MeasureError, _covers, read_vectors, stability, vector
+from crasize.spice import ERROR_LINE
 
 TAIL = "tn"
 SIDES = ("x", "y")
 BREAK_PORT = "cminj"
+SPAN_HZ = (1e3, 1e10)
+
+
+def read_text(path):
+    """The text of a file that the bench reads, or MeasureError naming it."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not UTF-8 text, byte {error.start} is {error.object[error.start]:#04x}") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
 
 
 def logical_lines(text):
@@ -31,9 +41,8 @@ def logical_lines(text):
     return lines
 
 
-def break_loop(netlist, cell="lna"):
-    """The netlist with the tail gates on X and Y moved to break nets, and the probe's elements."""
-    lines = logical_lines(netlist)
+def subcircuit(lines, cell):
+    """The indices of the .subckt line of cell and of its .ends."""
     header = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
     if len(header) != 1:
         raise MeasureError(f"netlist: {len(header)} definitions of .subckt {cell}")
@@ -41,7 +50,13 @@ def break_loop(netlist, cell="lna"):
     ends = [index for index in range(start, len(lines)) if lines[index].split()[:1] == [".ends"]]
     if not ends:
         raise MeasureError(f"netlist: .subckt {cell} has no .ends")
-    end = ends[0]
+    return start, ends[0]
+
+
+def break_loop(netlist, cell="lna"):
+    """The netlist with the tail gates on X and Y moved to break nets, and the probe's elements."""
+    lines = logical_lines(netlist)
+    start, end = subcircuit(lines, cell)
 
     moved = {side: 0 for side in SIDES}
     for index in range(start + 1, end):
@@ -88,11 +103,35 @@ set num_threads=1
 option klu
 set wr_vecnames
 set wr_singlescale
-ac dec 50 1k 10g
+ac dec 50 {start:g} {stop:g}
 wrdata cmloop.txt v(xdut.x) v(xdut.y)
 .endc
 .end
 """
+
+
+def ngspice(folder, deck, log):
+    """Runs deck in folder into log, or raises MeasureError where ngspice fails or reports an error."""
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                         encoding="utf-8", errors="replace", stdin=subprocess.DEVNULL)
+    text = run.stdout + run.stderr
+    (folder / log).write_text(text)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited {run.returncode} on {deck}, see {folder / log}")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise MeasureError(f"{folder / log}: {errors[0][:120]}")
+
+
+def measure(folder):
+    """Phase margin (degrees) and crossover (Hz) from the probe's output in folder."""
+    data = folder / "cmloop.txt"
+    vectors = read_vectors(data)
+    frequency = vectors["scale"]
+    _covers(frequency, SPAN_HZ, data)
+    loop = -(vector(vectors, "v(xdut.x)", data) + vector(vectors, "v(xdut.y)", data)) / 2
+    margin, crossover, _ = stability(frequency, loop, what=str(data))
+    return margin, crossover
 
 
 def main():
@@ -105,18 +144,12 @@ def main():
         return 2
 
     try:
-        broken = break_loop(netlist.read_text())
+        broken = break_loop(read_text(netlist))
         (folder / "cmloop.spice").write_text(broken)
-        (folder / "cmloop.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmloop.spice").resolve(), port=BREAK_PORT))
-        run = subprocess.run(["ngspice", "-b", "cmloop.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "cmloop.out").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise MeasureError(f"ngspice exited {run.returncode} on cmloop.sp")
-        data = folder / "cmloop.txt"
-        vectors = read_vectors(data)
-        frequency = vector(vectors, "frequency", data) if "frequency" in vectors else vectors["scale"]
-        loop = -(vector(vectors, "v(xdut.x)", data) + vector(vectors, "v(xdut.y)", data)) / 2
-        margin, crossover, _ = stability(np.real(frequency), loop, what=str(data))
+        (folder / "cmloop.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmloop.spice").resolve(),
+                                                      port=BREAK_PORT, start=SPAN_HZ[0], stop=SPAN_HZ[1]))
+        ngspice(folder, "cmloop.sp", "cmloop.out")
+        margin, crossover = measure(folder)
     except (MeasureError, OSError) as error:
         print(f"cmloop: {error}", file=sys.stderr)
         return 1

@@ -33,11 +33,11 @@ vfb out fb dc 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2)
+save v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2) v(xdut.por)
 op
 wrdata startup_op.txt v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2)
 option klu
 tran 0.1u 1.2m 0 1u uic
-wrdata startup_tran.txt v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2)
+wrdata startup_tran.txt v(vdd) v(out) v(xdut.vcm) v(xdut.gb1) v(xdut.gb2) v(xdut.por)
 .endc
 .end

@@ -1,4 +1,5 @@
-* Ideal stand-in for the LNA: a two-pole amplifier with the architecture's feedback network
+* Ideal stand-in for the LNA: a two-pole amplifier with the architecture's feedback network, and a
+* power-on timer that releases at por_release
 .subckt lna vdd vss in out fb vtune ibias
 
 * supply and reference
@@ -32,4 +33,8 @@ cf fb z 3.1p
 rz z in 29.7k
 cp z in 60f
 cin in vss 1p
+
+* power-on timer: por follows the supply and falls linearly over 20 us, through half of it at
+* por_release
+bpor por vss v=v(vdd)*min(1, max(0, (por_release + 10u - time)/20u))
 .ends lna

@@ -1,6 +1,6 @@
 * Stand-in whose out, vcm, gb1 and gb2 each charge through one RC once the reference current
 * appears: out to 0.6 V, vcm to 0.4 V, gb1 and gb2 to 0.5 V, with time constants tau_out,
-* tau_vcm, tau_gb1 and tau_gb2
+* tau_vcm, tau_gb1 and tau_gb2. Its power-on timer releases at por_release.
 .subckt lna vdd vss in out fb vtune ibias
 rin in vss 1g
 rref ibias vss 20k
@@ -19,4 +19,8 @@ rgb1 gate_target gb1 1meg
 cgb1 gb1 vss {tau_gb1/1meg}
 rgb2 gate_target gb2 1meg
 cgb2 gb2 vss {tau_gb2/1meg}
+
+* power-on timer: por follows the supply and falls linearly over 20 us, through half of it at
+* por_release
+bpor por vss v=v(vdd)*min(1, max(0, (por_release + 10u - time)/20u))
 .ends lna

@@ -99,11 +99,11 @@ Second review
    * - S2
      - No bench judges the stability of the first stage's common-mode loop, which is closed inside the block.
      - The loop is the split nfet tail whose gates sit on X and Y. MIM capacitors from X and Y to ``vss`` set its crossover below the pole at the tail node.
-     - The ``cmloop`` bench, which breaks the loop at the tail gates in the extracted netlist, and its own row ``cm_phase_margin`` at 15 points. The fine-step transient that kicks X and Y together, which the case also suggests, is not written.
+     - The ``cmloop`` bench, which breaks the loop at the tail gates in the extracted netlist, and its own row ``cm_phase_margin`` at 15 points. The ``cmkick`` bench, a fine-step transient that kicks X and Y together in the closed loop, and its own row ``cm_kick_us`` at 15 points.
    * - S3
      - The startup figure can pass while the boost pair's gates are still far apart, which costs gain-bandwidth for tens of ms.
      - The bypass timer runs longer than the output takes to settle through the feedback device, so ``in`` has settled when the boost gates are released. The settle figure waits for ``vcm`` and the boost-gate difference as well as ``out``.
-     - The ``startup`` bench, whose ``settle_us`` is the latest of the three settle times.
+     - The ``startup`` bench, whose ``settle_us`` is the latest of the three settle times. The same bench prints when ``por`` opens the bypass, and the own row ``release_us`` holds that to the start-up limit at 15 points, so a timer that runs long or never opens fails.
    * - S4
      - The supply row counts only the reference current from an exact ideal source, not the generator's own current or its tolerance.
      - Not fixed. The reference generator is part of the brown-out monitor in the next release, and its tolerance and own current are specified there.

@@ -32,11 +32,29 @@ The bias resistors would charge their capacitors in milliseconds, or in seconds 
 
 A first version also shorted Mf during the bypass. That made the amplifier a follower with a feedback factor near one, and it oscillated at ff and -40 C until the bypass opened, so the switch was taken out.
 
+The output settles through Mf whether the timer runs long or short, so the startup row alone can't see a timer that opens late or never. A timer charged through two 20 um pfets in series opened the bypass at 557 to 640 us instead of 322 to 356 us, and the startup figure did not move. The startup bench therefore also prints `release_us`, the time after the supply ramp at which `por` last falls through half the supply and opens the bypass, and the project's own row `release_us` holds it to the start-up limit at every point. A `por` that never rises, or is still high when the run ends, leaves the bench without a figure, and the row fails. On the schematic at tt and 27 C, the committed timer opens at 324 us and one with 27 capacitor units in place of 6 at 1141 us, which the row fails.
+
+## Common-mode loop
+
+The first stage's common-mode loop is closed inside the block, so two benches of the project's own judge it on the extracted netlist. The `cmloop` bench breaks it at the tail gates and reads its phase margin, which its own row `cm_phase_margin` holds at 55 degrees. The `cmkick` bench leaves it closed, puts 30 fC on X and on Y at once in a 0.1 ns pulse from the block's own operating point, and times with a 20 ps step how long their common mode takes to come back within 5% of the kick's largest swing. The row `cm_kick_us` holds that time to 4 ns, which is what a two-pole loop with 55 degrees takes at 157 MHz, the lowest crossover that `cmloop` reads. A loop that is slow or badly damped fails it, but between about 46 and 55 degrees only `cm_phase_margin` catches a loop, since the settling time does not fall steadily with the margin. The pulse comes from two current sources that the bench adds inside a copy of the subcircuit. An `.ic` on X and Y would hold them while the operating point is solved, which opens the amplifier's loop through X and Y.
+
 ## Layout
 
 The layout is drawn by the Magic Tcl generator in `designs/lna/layout/` from the sizes file, with the kit's device generators for every transistor, MIM capacitor and resistor. The two pairs sit at the centre. The pfet input pair is a common-centroid array, ABBA over BAAB, with dummy fingers at the row ends, in its own n-well inside an n+ ring tied to `vdd`. The boost pair is drawn the same way inside a p+ ring tied to `vss`. Tap strips between the rows of each array keep every device within the latch-up distance of a tap. The MIM capacitors fill a row above and a row below, and the single devices stand in two rows between them and the pairs. Every pin and the probed nets `vcm`, `gb1`, `gb2`, `x`, `y` and `out` are labelled on metal 2.
 
 Each resistor is drawn as a chain of equal segments, and the netlist writer writes the same chain, since every segment carries the resistance of its two heads. Drawn as one resistor in the schematic and as twelve in the layout, Rz came out 15% high after extraction, and the gain stepped up above the Rz Cf corner as in the review's finding R4.
+
+The sizes reach the layout only through the netlist writer, which checks them against the kit and writes them to `build/lna/sizes.tcl` for the generator. The generator refuses to run on a missing file or on one older than a change of the sizes file. The limits are read from the kit under `$PDK_ROOT` at each run.
+
+| Device | Limit |
+|---|---|
+| nfet_01v8_lvt | L from 0.15 um to below 20.2 um, finger width W/nf from 0.42 um to below 1010 um |
+| pfet_01v8_lvt | L from 0.35 um to below 20.2 um, finger width from 0.42 um to below 1010 um |
+| MIM unit | each side from 2 to 30 um |
+| high_po resistor | the widths 0p35, 0p69, 1p41, 2p85 and 5p73, at least 0.5 um a segment |
+| `nf`, `m`, `segments` | whole numbers of at least 1 |
+
+The transistor limits are the edges of the kit's model bins, which ngspice picks by finger width under the kit's settings. We found that by running single devices across the edges. Below 0.26 um the kit's generator moves every other gate contact under the diffusion, so the generator draws such fingers at the pitch of a 0.26 um gate and keeps their length. A resistor may have an odd number of segments, and a riser brings its far end to the top edge. The pairs' arrays take only finger counts that are multiples of 8, and the generator refuses any other with a message naming the device. A test builds fifteen variants of the sizes at these limits in copies of the project and holds each to DRC and LVS, or to the generator's refusal.
 
 ## Results
 
@@ -66,7 +84,7 @@ These figures come from `signoff run signoff/lna.toml` on the sizes committed wi
 
 The noise rows are met only at -40 C, where the worst point is 3.86 nV/rtHz at 1 MHz. At 27 C they lie between 4.05 and 4.26 nV/rtHz, and at 120 C between 4.67 and 5.07. They are left to the sizing of a later release. The upper band edge at ss and 120 C and the phase margin at ff and -40 C pull against each other through Cc and Cp, and Cp was trimmed until both held. Their margins are 0.05% and 0.3 degrees, so any change that adds capacitance at `in`, X or Y is likely to break one of them.
 
-The block is 47,500 um2. DRC is clean in KLayout's deck and in Magic's full rules, and LVS matches.
+The block measured 47,500 um2 in that run and 51,553 um2 since the layout changes for wire resistance. DRC is clean in KLayout's deck and in Magic's full rules, and LVS matches.
 
 ## Planted faults
 
@@ -76,13 +94,13 @@ The block is 47,500 um2. DRC is clean in KLayout's deck and in Magic's full rule
 | boost pair at a tenth of its width | noise_1mhz | not judged, since the row fails without the fault |
 | boost pair at a tenth of its width | noise_10mhz | not judged, since the row fails without the fault |
 
-The boost-pair fault keeps 3 um fingers, eight of them, because the layout generator drew a broken pair with 0.5 um fingers, which failed LVS. We ran the noise bench on the extracted faulty layout with `signoff sim`, outside the sign-off run. At -40 C, the only temperature where the design meets the noise rows, it raised the worst noise at 1 MHz from 3.86 to 4.07 nV/rtHz and at 10 MHz from 3.75 to 3.85 nV/rtHz, both at sf. So it would be caught on the 1 MHz row and missed on the 10 MHz row, as the review's finding R12 expects of a thin catch.
+The boost-pair fault keeps 3 um fingers, eight of them. It was written so when the layout generator seemed to draw a broken pair with 0.5 um fingers. That failure could not be reproduced later, neither on the present generator nor on the one of the fault's commit, and the boost pair with 0.42 um fingers is now one of the layout variants that pass DRC and LVS. The fault was not redrawn, since its rows can't be judged while the noise rows fail. We ran the noise bench on the extracted faulty layout with `signoff sim`, outside the sign-off run. At -40 C, the only temperature where the design meets the noise rows, it raised the worst noise at 1 MHz from 3.86 to 4.07 nV/rtHz and at 10 MHz from 3.75 to 3.85 nV/rtHz, both at sf. So it would be caught on the 1 MHz row and missed on the 10 MHz row, as the review's finding R12 expects of a thin catch.
 
 ## Extraction with wire resistance
 
 Since commit 84f8af1 the block is signed off on Magic's extraction with wire resistance. To hold the rows on it, the vss pin moved to where its trunk meets the middle channel, the trunks of gb1, gb2, in and vcm rise at the pairs' straps, the vcm filter and Cb1 lie under those straps, the low-impedance and boost-gate nets run on double tracks with a via on each, por and porb never run beside in, vcm, gb1, gb2, x or y, and the tap strips inside the pair rings are strapped in first metal. Cf's bottom plate moved from nrz to fb, which raised the upper band edge at ss and 120 C from 27.5 to 29.7 MHz, and Rc was trimmed from 8.86 to 15 um, which raised it to 32.0 MHz and the phase margin at ff and -40 C from 55.6 to 56.3 degrees. `doc/noise.md` gives the noise before and after.
 
-In `signoff run signoff/lna.toml` on commit 84f8af1 with this extraction, every binding row but the noise rows is met. The worst figures are 21.19 dB gain at ff and -40 C, 0.252 MHz lower band edge at sf and -40 C, 32.0 MHz upper band edge at ss and 120 C, 397.9 uA at fs and 120 C, 56.3 degrees at ff and -40 C, 318 us start-up at ss and 120 C, and 75.5 degrees of common-mode margin. The noise is 5.25 and 4.98 nV/rtHz at fs and 120 C, and 4.46 and 4.37 nV/rtHz on the worst mismatch sample. The results table below is from the earlier capacitance-only sign-off.
+In `signoff run signoff/lna.toml` on commit 84f8af1 with this extraction, every binding row but the noise rows is met. The worst figures are 21.19 dB gain at ff and -40 C, 0.252 MHz lower band edge at sf and -40 C, 32.0 MHz upper band edge at ss and 120 C, 397.9 uA at fs and 120 C, 56.3 degrees at ff and -40 C, 318 us start-up at ss and 120 C, and 75.5 degrees of common-mode margin. The noise is 5.25 and 4.98 nV/rtHz at fs and 120 C, and 4.46 and 4.37 nV/rtHz on the worst mismatch sample. The results table below is from the earlier capacitance-only sign-off. A later whole run on 8 cores, with the rows `release_us` and `cm_kick_us` added, gave the same figures for the locked rows to the digits given here, `release_us` from 221 to 537 us with the latest at ss and -40 C, and `cm_kick_us` from 1.61 to 2.32 ns with the longest at ss and -40 C.
 
 The benches run under KLU except the noise decks, which ngspice refuses under it, and the startup bench's operating point. Each shortened bench was run against its long form at fs and 120 C on the same netlist. The figures agreed to 0.001% for ac, stb, op, noise and startup, and dr gave 55.12 against 55.08 mV and 65.456 against 65.454 dB. `.ci/run` on a clean clone of commit 84f8af1, restricted to 2 cores with taskset, passed in 35 min 14 s.
 

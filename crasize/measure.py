@@ -101,7 +101,7 @@ def _increasing(values, what, path):
         raise MeasureError(f"{path}: the {what} does not increase from point to point")
 
 
-def _covers(frequency, span, path):
+def covers(frequency, span, path):
     start, stop = span
     if frequency[0] > start * (1 + 1e-9) or frequency[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"{path}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
@@ -376,7 +376,7 @@ def measure_ac(folder):
     antenna = vector(vectors, "v(ant)", path)
     _nonzero(antenna, path, "v(ant)", vectors["scale"])
     gain = vector(vectors, "v(out)", path) / antenna
-    _covers(vectors["scale"], AC_SPAN_HZ, path)
+    covers(vectors["scale"], AC_SPAN_HZ, path)
     mid_db, low, high = band(vectors["scale"], gain, what=str(path))
     return {"gain_mid_db": mid_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
 
@@ -409,7 +409,7 @@ def measure_op(folder):
 def _stb_run(path):
     vectors = read_vectors(path)
     run = (vector(vectors, "v(fb)", path), vector(vectors, "i(vprobe)", path))
-    _covers(vectors["scale"], STB_SPAN_HZ, path)
+    covers(vectors["scale"], STB_SPAN_HZ, path)
     return vectors["scale"], run
 
 

@@ -9,12 +9,11 @@ import numpy as np
 import pytest
 
 from crasize.measure import MeasureError
+from test_measure_benches import LOCKED, SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "lna"
 CASES = Path(__file__).parent / "cases"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-LOCKED = {"vdd": 1.2, "rant": 2000, "lant": 4e-6, "cant": 46e-12, "cload": 1e-12}
 
 # The bench imports cmloop from its own folder, as it does when signoff runs it as a script.
 sys.path.insert(0, str(BENCHES))

@@ -99,7 +99,7 @@ def build_and_check(name, folder):
 
 @pytest.fixture(scope="module")
 def outcomes(request, tmp_path_factory):
-    """Every variant that this session runs, built and checked two at a time."""
+    """Every variant that this pytest run selects, built and checked two at a time."""
     names = [item.callspec.params["name"] for item in request.session.items
              if item.path == Path(__file__) and item.originalname == "test_variant"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

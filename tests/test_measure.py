@@ -166,10 +166,10 @@ def test_noise_without_its_spectrum_fails(tmp_path):
 def test_sweep_just_inside_and_just_past_each_end(bench, span, start_factor, stop_factor, covered):
     frequency = np.array([span[0] * start_factor, 1e6, span[1] * stop_factor])
     if covered:
-        measure._covers(frequency, span, f"{bench}.txt")
+        measure.covers(frequency, span, f"{bench}.txt")
     else:
         with pytest.raises(MeasureError, match=f"{bench}.txt: the sweep runs from .* not over its deck's"):
-            measure._covers(frequency, span, f"{bench}.txt")
+            measure.covers(frequency, span, f"{bench}.txt")
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from crasize.measure import MeasureError, _covers, read_vectors, stability, vector
+from crasize.measure import MeasureError, covers, read_vectors, stability, vector
 from crasize.spice import ERROR_LINE
 
 TAIL = "tn"
@@ -128,7 +128,7 @@ def measure(folder):
     data = folder / "cmloop.txt"
     vectors = read_vectors(data)
     frequency = vectors["scale"]
-    _covers(frequency, SPAN_HZ, data)
+    covers(frequency, SPAN_HZ, data)
     loop = -(vector(vectors, "v(xdut.x)", data) + vector(vectors, "v(xdut.y)", data)) / 2
     margin, crossover, _ = stability(frequency, loop, what=str(data))
     return margin, crossover

@@ -107,3 +107,5 @@ The benches run under KLU except the noise decks, which ngspice refuses under it
 ## Run time
 
 The whole `signoff run` that gave the results above took 2 min 32 s of wall time on this machine's 8 cores, with 16 min 2 s of processor time. Most of it is the 215 simulation runs of the spec check, 3 to 6 s each with the dr transient at 26 s, and the fault runs. Restricted to 2 cores with taskset, the same run took 8 min 0 s of wall time and 15 min 36 s of processor time. The `minutes` of each bench in `signoff/lna.toml` come from these single runs.
+
+Since then the extraction with wire resistance and the own rows have made CI much longer. `.ci/run` on a clean clone of commit 243c84c, with the distribution's Python, an empty HOME and 2 cores, passed in 59 min 25 s, of which the spec check took 2697 s and the fault entries 315 s. The runs of the spec check summed, by their files' times, to 1219 s for noise (45 runs), 953 s for stb, 885 s for startup, 709 s for dr (5 runs), 534 s for ac, 410 s for op, 330 s for cmkick and 292 s for cmloop. This leaves almost no room under the 60 minutes. We ran the noise deck of that run at fs and 120 C again by hand. With its 31-point sweep and with the two spot frequencies alone, sharing one core, the two runs took 48.7 and 47.5 s. Alone on a core, the two-spot run took 17.5 s and a run of the operating point alone 16.3 s, 9.3 s of it in the default solver's factorisation. So a shorter noise sweep saves little, and the operating points without KLU are where time can be won.

@@ -1,10 +1,15 @@
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
 from crasize import devices, spice
 from crasize.lna import compare, model, netlist, noise
+
+
+class OutputError(ValueError):
+    pass
 
 
 def main(argv=None):
@@ -21,7 +26,8 @@ def main(argv=None):
     tables_parser.add_argument("--corner", action="append", help="corner, repeatable; default every corner")
     tables_parser.add_argument("--temp", action="append", type=float, help="temperature in C, repeatable")
     tables_parser.add_argument("--length", action="append", type=float,
-                               help="L in um, repeatable; default the full list")
+                               help="L in um, repeatable; default the full list. A table of fewer lengths is read "
+                                    "only at them and between neighbours on the full list")
     tables_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
     tables_parser.add_argument("--kit", default=devices.KIT)
     tables_parser.add_argument("--out", default="build/tables")
@@ -79,7 +85,7 @@ def main(argv=None):
         elif arguments.command == "noise":
             noise_lna(arguments)
     except (netlist.SizesError, devices.TableError, spice.SpiceError, model.ModelError,
-            compare.CompareError, noise.NoiseError, OSError) as error:
+            compare.CompareError, noise.NoiseError, OutputError, OSError) as error:
         print(f"crasize: {error}", file=sys.stderr)
         return 1
     return 0
@@ -122,7 +128,20 @@ def model_points(arguments):
     return 1 if failing or stale else 0
 
 
+def writable(path):
+    """Refuses an output file that could not be written once a run is done."""
+    path = Path(path)
+    if path.is_dir():
+        raise OutputError(f"{path}: is a folder, where the output is a file")
+    if not path.parent.is_dir():
+        raise OutputError(f"{path}: no folder {path.parent} to write it in")
+    if not os.access(path if path.exists() else path.parent, os.W_OK):
+        raise OutputError(f"{path}: cannot be written")
+
+
 def compare_lna(arguments, argv):
+    if arguments.doc:
+        writable(arguments.doc)
     result = compare.compare(arguments.tables, arguments.netlist, arguments.sizes, jobs=arguments.jobs)
     print(compare.report(result))
     if arguments.doc:
@@ -137,6 +156,8 @@ def compare_lna(arguments, argv):
 
 
 def noise_lna(arguments):
+    if arguments.json:
+        writable(arguments.json)
     result = noise.breakdown(arguments.corner, arguments.temp, arguments.netlist, arguments.schematic)
     print(noise.report(result))
     if arguments.json:

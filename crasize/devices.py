@@ -59,11 +59,12 @@ class Device:
         return f"sky130_fd_pr__{self.name}"
 
 
-# The pfet bins of the kit start at L = 0.35 um.
+# The pfet bins of the kit start at L = 0.35 um. The nfet's current and noise bend sharply just
+# above its bin edge at 2 um, which 2.2 um follows.
 DEVICES = {
-    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 2.2, 3.0, 4.0),
                             (0.0, 0.2, 0.4, 0.6)),
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4, 0.6)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0), (0.0, 0.2, 0.4, 0.6)),
 }
 
 
@@ -373,11 +374,13 @@ class Table:
         missing = [key for key in (*AXES, *QUANTITIES, *NOISE_QUANTITIES, *METADATA, "kelvin") if key not in arrays]
         if missing:
             raise TableError(f"{self.source}: no {', '.join(missing)}")
-        self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
-        for axis, values in self.axes.items():
-            if values.ndim != 1 or len(values) == 0 or np.any(np.diff(values) <= 0):
-                raise TableError(f"{self.source}: axis {axis} is not an increasing list")
-        self.data = {name: np.asarray(arrays[name], dtype=float) for name in (*QUANTITIES, *NOISE_QUANTITIES)}
+        self.axes = {axis: self._axis(arrays[axis], axis) for axis in AXES}
+        self.data = {}
+        for name in (*QUANTITIES, *NOISE_QUANTITIES):
+            values = np.asarray(arrays[name])
+            if values.dtype.kind not in "iuf":
+                raise TableError(f"{self.source}: {name} holds {values.dtype} values, not numbers")
+            self.data[name] = values.astype(float)
         shape = tuple(len(self.axes[axis]) for axis in ("l", "vsb", "vds", "vgs"))
         noise_shape = tuple(len(self.axes[axis]) for axis in ("l", "vsb", "noise_vds", "noise_vgs"))
         for name, values in self.data.items():
@@ -391,14 +394,41 @@ class Table:
             if np.any(index >= len(fine)) or not np.allclose(fine[np.minimum(index, len(fine) - 1)], coarse, atol=1e-9):
                 raise TableError(f"{self.source}: the noise grid's {axis} is not on the sweep's grid")
             self.noise_index.append(index)
-        self.meta = {key: arrays[key].item() if hasattr(arrays[key], "item") else arrays[key] for key in METADATA}
+        self.meta = {key: self._scalar(arrays[key], key) for key in METADATA}
         self.device = str(self.meta["device"])
+        if self.device not in DEVICES:
+            raise TableError(f"{self.source}: holds unknown device '{self.device}'")
         self.corner = str(self.meta["corner"])
-        self.temperature = float(self.meta["temperature"])
-        self.kelvin = float(np.asarray(arrays["kelvin"]))
+        self.temperature = self._number(self.meta["temperature"], "temperature")
+        self.kelvin = self._number(self._scalar(arrays["kelvin"], "kelvin"), "kelvin")
+
+    def _axis(self, values, axis):
+        values = np.asarray(values)
+        if values.dtype.kind not in "iuf":
+            raise TableError(f"{self.source}: axis {axis} holds {values.dtype} values, not numbers")
+        values = values.astype(float)
+        if values.ndim != 1 or len(values) == 0:
+            raise TableError(f"{self.source}: axis {axis} is not a list of values")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{self.source}: axis {axis} holds a value that is not finite")
+        if np.any(np.diff(values) <= 0):
+            raise TableError(f"{self.source}: axis {axis} is not an increasing list")
+        return values
+
+    def _scalar(self, value, key):
+        value = np.asarray(value)
+        if value.ndim != 0:
+            raise TableError(f"{self.source}: {key} is not a single value")
+        return value.item()
+
+    def _number(self, value, key):
+        if isinstance(value, (bool, str, bytes)) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{self.source}: {key} is {value!r}, not a number")
+        return float(value)
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, kit=KIT):
+        """The table in path, refused unless it is the standard sweep that its name says."""
         path = Path(path)
         if not path.is_file():
             raise TableError(f"{path}: no such table")
@@ -407,69 +437,122 @@ class Table:
                 arrays = {key: archive[key] for key in archive.files}
         except Exception as error:
             raise TableError(f"{path}: not a readable table ({type(error).__name__}: {error})") from None
-        return cls(arrays, path)
+        table = cls(arrays, path)
+        table.check_sweep(path.name, kit)
+        return table
+
+    def check_sweep(self, name, kit=KIT):
+        """Refuses a table that is not the standard sweep of the device, corner and temperature in its name."""
+        if not float(self.temperature).is_integer() or self.corner not in CORNERS:
+            raise TableError(f"{self.source}: holds {self.device} at {self.corner}, {self.temperature:g} C, "
+                             f"which is no table of the standard sweep")
+        expected = table_name(self.device, self.corner, self.temperature)
+        if name != expected:
+            raise TableError(f"{self.source}: holds {self.device} at {self.corner}, {self.temperature:g} C "
+                             f"({expected}), not what its name says")
+        if abs(self.kelvin - (self.temperature + 273.15)) > 1e-6:
+            raise TableError(f"{self.source}: kelvin is {self.kelvin:.10g}, not {self.temperature:g} C")
+        if self.meta["kit"] != kit:
+            raise TableError(f"{self.source}: was swept in kit '{self.meta['kit']}', not '{kit}'")
+        for key, standard in (("width_um", WIDTH_UM), ("fingers", FINGERS)):
+            value = self._number(self.meta[key], key)
+            if abs(value - standard) > 1e-9:
+                raise TableError(f"{self.source}: {key} is {value:.10g}, the standard sweep's is {standard:g}")
+        chosen = DEVICES[self.device]
+        standard_axes = {"vsb": chosen.vsb, "vds": VDS, "vgs": VGS, "noise_vds": NOISE_VDS, "noise_vgs": NOISE_VGS}
+        for axis, standard in standard_axes.items():
+            values = self.axes[axis]
+            if len(values) != len(standard) or not np.allclose(values, standard, rtol=0, atol=1e-9):
+                raise TableError(f"{self.source}: axis {axis} is not the standard sweep's")
+        lengths = self.axes["l"]
+        if lengths[0] < min(chosen.lengths) - 1e-9 or lengths[-1] > max(chosen.lengths) + 1e-9:
+            raise TableError(f"{self.source}: axis l runs from {lengths[0]:g} to {lengths[-1]:g} um, outside "
+                             f"the standard {min(chosen.lengths):g} to {max(chosen.lengths):g} um")
 
     def lookup(self, name, gm_id, l, vds, vsb=0.0):
         """name at the given gm/ID, length (um), VDS and VSB (V, magnitudes for a pfet).
 
         Along VGS, gm/ID is followed from its peak towards strong inversion, and the quantity is interpolated linearly
         in the logarithm of the current density between the two grid points that bracket gm_id.
-        Between lengths, drain and bulk voltages it is interpolated linearly. A point outside the
-        table raises TableError.
+        Between drain and bulk voltages it is interpolated linearly, and between lengths as a power
+        of L. A point outside the table raises TableError.
         """
         if name != "vgs" and name not in self.data:
             raise TableError(f"{self.source}: no quantity '{name}'")
         noise = name in NOISE_QUANTITIES
         vds_axis = self.axes["noise_vds" if noise else "vds"]
         where = f"{self.source}: {name} at gm/ID = {gm_id:g}, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
-        brackets = [
-            _bracket(self.axes["l"], l, f"{where}: L is outside the table"),
-            _bracket(self.axes["vsb"], vsb, f"{where}: VSB is outside the table"),
-            _bracket(vds_axis, vds, f"{where}: VDS is outside the table"),
-        ]
-        total = 0.0
-        for length_index, length_weight in brackets[0]:
-            for bulk_index, bulk_weight in brackets[1]:
-                for drain_index, drain_weight in brackets[2]:
-                    weight = length_weight * bulk_weight * drain_weight
+        lengths = self._lengths_around(l, where)
+        bulk = _bracket(self.axes["vsb"], vsb, f"{where}: VSB is outside the table")
+        drain = _bracket(vds_axis, vds, f"{where}: VDS is outside the table")
+        values = []
+        for length_index, _ in lengths:
+            total = 0.0
+            for bulk_index, bulk_weight in bulk:
+                for drain_index, drain_weight in drain:
+                    weight = bulk_weight * drain_weight
                     if weight == 0:
                         continue
-                    value = self._curve(name, noise, length_index, bulk_index, drain_index, gm_id, where)
-                    total += weight * value
-        return float(total)
+                    total += weight * self._curve(name, noise, length_index, bulk_index, drain_index, gm_id, where)
+            values.append(total)
+        return float(_across_lengths(lengths, values))
 
     def at_bias(self, name, vgs, l, vds, vsb=0.0):
         """name at a bias point (V, magnitudes for a pfet) and length (um).
 
-        Interpolated linearly along every axis, in the logarithm for current density and noise.
-        Noise quantities come from their coarser grid. A point outside the table raises TableError.
+        Interpolated linearly along the bias axes, in the logarithm for current density and noise,
+        and between lengths as a power of L. Noise quantities come from their coarser grid. A point
+        outside the table raises TableError.
         """
         if name not in self.data:
             raise TableError(f"{self.source}: no quantity '{name}'")
         noise = name in NOISE_QUANTITIES
         prefix = "noise_" if noise else ""
         where = f"{self.source}: {name} at VGS = {vgs:g} V, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        lengths = self._lengths_around(l, where)
         brackets = [
-            _bracket(self.axes["l"], l, f"{where}: L is outside the table"),
             _bracket(self.axes["vsb"], vsb, f"{where}: VSB is outside the table"),
             _bracket(self.axes[prefix + "vds"], vds, f"{where}: VDS is outside the table"),
             _bracket(self.axes[prefix + "vgs"], vgs, f"{where}: VGS is outside the table"),
         ]
         values = self.data[name]
         logarithmic = name in LOGARITHMIC
-        total = 0.0
-        for length_index, length_weight in brackets[0]:
-            for bulk_index, bulk_weight in brackets[1]:
-                for drain_index, drain_weight in brackets[2]:
-                    for gate_index, gate_weight in brackets[3]:
-                        weight = length_weight * bulk_weight * drain_weight * gate_weight
+        per_length = []
+        for length_index, _ in lengths:
+            total = 0.0
+            for bulk_index, bulk_weight in brackets[0]:
+                for drain_index, drain_weight in brackets[1]:
+                    for gate_index, gate_weight in brackets[2]:
+                        weight = bulk_weight * drain_weight * gate_weight
                         if weight == 0:
                             continue
                         value = float(values[length_index, bulk_index, drain_index, gate_index])
                         if not math.isfinite(value) or (logarithmic and value <= 0):
                             raise TableError(f"{where}: no valid value at the grid point next to it")
                         total += weight * (math.log(value) if logarithmic else value)
-        return math.exp(total) if logarithmic else total
+            per_length.append(math.exp(total) if logarithmic else total)
+        return _across_lengths(lengths, per_length)
+
+    def _lengths_around(self, l, where):
+        """The one or two table lengths that l lies at or between, with their weights in log L.
+
+        A table may hold fewer lengths than the device's standard axis, as the tests' tables do.
+        It is only read between two lengths that are neighbours on that axis, so that it gives
+        what the full table would or refuses.
+        """
+        axis = self.axes["l"]
+        brackets = _bracket(axis, l, f"{where}: L is outside the table")
+        nearest = int(np.argmin(np.abs(axis - l)))
+        if len(brackets) == 1 or abs(axis[nearest] - l) <= 1e-9:
+            return [(nearest, 1.0)]
+        (low_index, _), (high_index, _) = brackets
+        low, high = axis[low_index], axis[high_index]
+        skipped = [length for length in DEVICES[self.device].lengths if low + 1e-9 < length < high - 1e-9]
+        if skipped:
+            raise TableError(f"{where}: the table holds no length between {low:g} and {high:g} um, where the "
+                             f"standard axis has {', '.join(f'{length:g}' for length in skipped)} um")
+        weight = math.log(l / low) / math.log(high / low)
+        return [(low_index, 1.0 - weight), (high_index, weight)]
 
     def gate_voltage(self, id_w, l, vds, vsb=0.0, diode=False):
         """The VGS at which the current density is id_w (A/um); a diode has VDS = VGS.
@@ -534,6 +617,17 @@ class Table:
             return float(math.exp(first + step * (second - first)))
         # Linear in log(ID/W), which is itself linear in gm/ID on each step
         return float(values[index] + step * (values[index + 1] - values[index]))
+
+
+def _across_lengths(lengths, values):
+    """Values at one or two lengths combined as a power of L where both are positive, else linearly."""
+    if len(lengths) == 1:
+        return values[0]
+    (_, low_weight), (_, high_weight) = lengths
+    low, high = values
+    if low > 0 and high > 0:
+        return math.exp(low_weight * math.log(low) + high_weight * math.log(high))
+    return low_weight * low + high_weight * high
 
 
 def _bracket(axis, value, message):

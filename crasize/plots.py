@@ -18,37 +18,47 @@ FIGURES = (
 
 
 def curves(table):
-    """For each length, (ID/W, gm/ID, fT, gm/gds) along VGS at PLOT_VDS and PLOT_VSB."""
+    """For each length, (ID/W, gm/ID, fT, gm/gds) along VGS at PLOT_VDS and PLOT_VSB.
+
+    A length whose curve has no point to draw raises TableError, so that no panel is left empty.
+    """
     drain = int(np.argmin(np.abs(table.axes["vds"] - PLOT_VDS)))
     bulk = int(np.argmin(np.abs(table.axes["vsb"] - PLOT_VSB)))
     for index, length in enumerate(table.axes["l"]):
-        current = table.data["id_w"][index, bulk, drain]
-        ratio = table.data["gm_id"][index, bulk, drain]
-        ft = table.data["ft"][index, bulk, drain]
+        values = {name: table.data[name][index, bulk, drain] for name in ("id_w", "gm_id", "gds_id", "ft")}
+        where = f"{table.source}: at L = {length:g} um, VDS = {PLOT_VDS:g} V and VSB = {PLOT_VSB:g} V"
+        for name, value in values.items():
+            if not np.any(np.isfinite(value) & (value > 0)):
+                raise devices.TableError(f"{where}, {name} has no finite positive value to plot")
+        current, ratio, ft = values["id_w"], values["gm_id"], values["ft"]
         with np.errstate(divide="ignore", invalid="ignore"):
-            gain = ratio / table.data["gds_id"][index, bulk, drain]
-        keep = (current > 0) & np.isfinite(ratio) & np.isfinite(gain)
+            gain = ratio / values["gds_id"]
+        keep = (current > 0) & (ratio > 0) & (ft > 0) & np.isfinite(ratio) & np.isfinite(gain) & np.isfinite(ft)
+        if not np.any(keep):
+            raise devices.TableError(f"{where}, no bias point has ID/W, gm/ID, gds/ID and fT all to plot")
         yield length, current[keep], ratio[keep], ft[keep], gain[keep]
 
 
 def tables(directory="build/tables", corner="tt", out="build/plots"):
     """One figure a device and plot, with a panel for each temperature. Returns the paths written."""
-    directory, out = Path(directory), Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    written = []
+    directory = Path(directory)
+    # Every table is read and checked before anything is drawn.
+    drawn = {}
     for name in devices.DEVICES:
-        loaded = []
+        drawn[name] = []
         for temperature in devices.TEMPERATURES:
             table = devices.Table.load(directory / devices.table_name(name, corner, temperature))
-            if (table.device, table.corner, table.temperature) != (name, corner, temperature):
-                raise devices.TableError(f"{table.source}: holds {table.device} at {table.corner}, "
-                                         f"{table.temperature:g} C, not what its name says")
-            loaded.append(table)
+            drawn[name].append((table, list(curves(table))))
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, loaded in drawn.items():
         for figure_name, x_label, y_label in FIGURES:
             figure = Figure(figsize=(5 * len(loaded), 4))
             panels = figure.subplots(1, len(loaded), sharey=True)
-            for panel, table in zip(np.atleast_1d(panels), loaded):
-                for length, current, ratio, ft, gain in curves(table):
+            for panel, (table, lines) in zip(np.atleast_1d(panels), loaded):
+                for length, current, ratio, ft, gain in lines:
                     x, y = {
                         "gm_id_vs_id_w": (current, ratio),
                         "ft_vs_gm_id": (ratio, ft),

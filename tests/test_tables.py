@@ -1,11 +1,14 @@
 import math
 import os
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from crasize import cli, devices, spice
+from crasize.lna import model
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 BOLTZMANN = 1.380649e-23
@@ -134,10 +137,22 @@ def test_lengths_are_interpolated_against_a_direct_simulation(tmp_path):
     assert list(table.axes["l"]) == [0.5, 0.75]
     vgs = table.lookup("vgs", 12.0, 0.6, 0.6, 0.0)
     simulated = direct(tmp_path, "nfet_01v8_lvt", 0.6, vgs, 0.6, 0.0)
-    # ID/W goes about as 1/L, which a straight line between the grid's lengths overstates by 1.6%.
+    # A power of L between the two lengths gives ID/W 1.1% low here, and a straight line gave it 1.6% high.
     assert table.lookup("id_w", 12.0, 0.6, 0.6, 0.0) == pytest.approx(simulated["id_w"], rel=0.04)
     assert simulated["gm_id"] == pytest.approx(12.0, rel=0.03)
     assert table.lookup("cgg_w", 12.0, 0.6, 0.6, 0.0) == pytest.approx(simulated["cgg_w"], rel=0.02)
+
+
+def test_a_length_between_the_grid_lengths_against_a_direct_simulation(tmp_path):
+    written = devices.build(["pfet_01v8_lvt"], ["tt"], [27], out=tmp_path / "tables", jobs=2,
+                            lengths=[1.0, 1.5], work=tmp_path / "work", command="test")
+    table = devices.Table.load(written[0])
+    vgs = table.lookup("vgs", 12.0, 1.25, 0.6, 0.0)
+    simulated = direct(tmp_path, "pfet_01v8_lvt", 1.25, vgs, 0.6, 0.0)
+    assert simulated["gm_id"] == pytest.approx(12.0, rel=0.02)
+    # A straight line in L between 1 and 1.5 um overstates ID/W here by 7% and gds/ID by 6%.
+    for quantity, allowed in {"id_w": 0.02, "gds_id": 0.03, "cgg_w": 0.02}.items():
+        assert table.lookup(quantity, 12.0, 1.25, 0.6, 0.0) == pytest.approx(simulated[quantity], rel=allowed), quantity
 
 
 @pytest.mark.parametrize("name", sorted(devices.DEVICES))
@@ -166,7 +181,7 @@ def test_threshold_rises_with_reverse_bulk_bias(name):
 
 # Lookups on a made-up table, where the right answer is known exactly
 
-def synthetic(lengths=(0.5, 1.0), peak_at=0):
+def synthetic(lengths=(0.5, 0.75), peak_at=0):
     vgs = np.round(np.arange(11) * 0.1, 4)
     vds = np.array([0.2, 0.4, 0.6, 0.8])
     vsb = np.array([0.0, 0.4])
@@ -180,10 +195,11 @@ def synthetic(lengths=(0.5, 1.0), peak_at=0):
     for name in devices.QUANTITIES:
         arrays[name] = np.zeros(shape) + 1.0
     arrays["gm_id"] = np.broadcast_to(ratio, shape).copy()
-    arrays["id_w"] = np.broadcast_to(density, shape).copy()
     length_axis = np.array(lengths)[:, None, None, None]
     drain_axis = vds[None, None, :, None]
-    arrays["cgg_w"] = np.broadcast_to((1 + length_axis + drain_axis) * 1e-15, shape).copy()
+    # The current density goes as 1/L and Cgg/W as L, as powers of L that the lookup follows exactly.
+    arrays["id_w"] = np.broadcast_to(density * 0.5 / length_axis, shape).copy()
+    arrays["cgg_w"] = np.broadcast_to(length_axis * (1 + drain_axis) * 1e-15, shape).copy()
     for name in devices.NOISE_QUANTITIES:
         arrays[name] = np.full(noise_shape, 1e-18)
     arrays.update({"l": np.array(lengths), "vsb": vsb, "vds": vds, "vgs": vgs,
@@ -194,13 +210,33 @@ def synthetic(lengths=(0.5, 1.0), peak_at=0):
     return arrays
 
 
-def test_lookup_is_linear_in_length_and_drain_voltage():
+def test_lookup_is_a_power_of_length_and_linear_in_drain_voltage():
     table = devices.Table(synthetic())
-    assert table.lookup("cgg_w", 15.0, 0.65, 0.5) == pytest.approx((1 + 0.65 + 0.5) * 1e-15, rel=1e-9)
+    assert table.lookup("cgg_w", 15.0, 0.65, 0.5) == pytest.approx(0.65 * (1 + 0.5) * 1e-15, rel=1e-9)
+    assert table.lookup("id_w", 15.0, 0.65, 0.5) == pytest.approx(math.exp(5) * 0.5 / 0.65, rel=1e-9)
+    assert table.at_bias("id_w", 0.25, 0.6, 0.4) == pytest.approx(math.exp(2.5) * 0.5 / 0.6, rel=1e-9)
+    assert table.at_bias("cgg_w", 0.25, 0.6, 0.4) == pytest.approx(0.6 * 1.4e-15, rel=1e-9)
+
+
+def test_a_quantity_that_is_not_positive_at_a_length_is_linear_in_log_length():
+    arrays = synthetic()
+    arrays["gmb_id"][0], arrays["gmb_id"][1] = -1.0, 1.0
+    table = devices.Table(arrays)
+    assert table.at_bias("gmb_id", 0.3, math.sqrt(0.5 * 0.75), 0.4) == pytest.approx(0.0, abs=1e-12)
+    assert table.lookup("gmb_id", 15.0, 0.5 * 1.5 ** 0.25, 0.4) == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_a_lookup_at_a_length_of_the_table_reads_that_length_alone():
+    arrays = synthetic()
+    arrays["cgg_w"][1] = np.nan
+    table = devices.Table(arrays)
+    assert table.lookup("cgg_w", 15.0, 0.5, 0.4) == pytest.approx(0.5 * 1.4e-15, rel=1e-9)
+    with pytest.raises(devices.TableError, match="no valid value"):
+        table.at_bias("cgg_w", 0.3, 0.5000001, 0.4)
 
 
 def test_lookup_is_log_linear_in_current_density():
-    table = devices.Table(synthetic())
+    table = devices.Table(synthetic(lengths=(0.5,)))
     # Halfway between gm/ID of 15 and 14 lies halfway between log densities e^5 and e^6.
     assert table.lookup("id_w", 14.5, 0.5, 0.4) == pytest.approx(math.exp(5.5), rel=1e-9)
     assert table.lookup("vgs", 14.5, 0.5, 0.4) == pytest.approx(0.55, rel=1e-9)
@@ -217,7 +253,7 @@ def test_lookup_follows_gm_id_down_from_its_peak(peak_at):
     (20.001, 0.5, 0.4, 0.0, "gm/ID is outside"),
     (20.0 - 10.001, 0.5, 0.4, 0.0, "gm/ID is outside"),
     (15.0, 0.499, 0.4, 0.0, "L is outside"),
-    (15.0, 1.001, 0.4, 0.0, "L is outside"),
+    (15.0, 0.751, 0.4, 0.0, "L is outside"),
     (15.0, 0.5, 0.199, 0.0, "VDS is outside"),
     (15.0, 0.5, 0.801, 0.0, "VDS is outside"),
     (15.0, 0.5, 0.4, 0.401, "VSB is outside"),
@@ -232,7 +268,7 @@ def test_lookup_just_past_each_limit_fails(gm_id, l, vds, vsb, message):
 
 def test_lookup_at_each_limit_passes():
     table = devices.Table(synthetic())
-    assert table.lookup("id_w", 20.0, 1.0, 0.8, 0.4) == pytest.approx(1.0)
+    assert table.lookup("id_w", 20.0, 0.75, 0.8, 0.4) == pytest.approx(0.5 / 0.75)
     assert table.lookup("id_w", 10.0, 0.5, 0.2, 0.0) == pytest.approx(math.exp(10))
 
 
@@ -281,6 +317,105 @@ def test_a_table_that_is_not_an_archive_fails(tmp_path):
     path.write_text("ID/W\n1e-6\n")
     with pytest.raises(devices.TableError, match="not a readable table"):
         devices.Table.load(path)
+
+
+# Tables refused on loading, on lookup and for plotting, from tests/cases/tables/refused.toml
+
+REFUSED = tomllib.loads((CASES / "refused.toml").read_text())
+
+
+def case_table(folder, entry, base="nfet_01v8_lvt_tt_27.npz"):
+    arrays = arrays_of(CASES / base)
+    for key, value in entry.get("set", {}).items():
+        arrays[key] = np.array(value)
+    if "lengths" in entry:
+        arrays["l"] = np.array(entry["lengths"], dtype=float)
+        for name in (*devices.QUANTITIES, *devices.NOISE_QUANTITIES):
+            arrays[name] = np.repeat(arrays[name], len(entry["lengths"]), axis=0)
+    if "nan" in entry:
+        arrays[entry["nan"]] = np.full_like(arrays[entry["nan"]], np.nan)
+    path = Path(folder) / entry.get("name", base)
+    devices.write_table(path, arrays)
+    return path
+
+
+@pytest.mark.parametrize("entry", REFUSED["load"], ids=[entry["case"] for entry in REFUSED["load"]])
+def test_a_table_that_is_not_the_sweep_its_name_says_is_refused(tmp_path, entry):
+    path = case_table(tmp_path, entry)
+    with pytest.raises(devices.TableError, match=entry["refused"]):
+        devices.Table.load(path)
+
+
+def test_the_model_refuses_the_nfet_table_under_the_pfet_name(tmp_path):
+    case_table(tmp_path, {})
+    case_table(tmp_path, REFUSED["load"][0])
+    with pytest.raises(devices.TableError, match="not what its name says"):
+        model.load_tables(tmp_path, model.point("tt", 27))
+
+
+@pytest.mark.parametrize("entry", REFUSED["lookup"], ids=[entry["case"] for entry in REFUSED["lookup"]])
+def test_a_table_is_not_read_across_a_length_that_it_lacks(tmp_path, entry):
+    table = devices.Table.load(case_table(tmp_path, entry))
+    at = entry["at"]
+    with pytest.raises(devices.TableError, match=entry["refused"]):
+        table.lookup("id_w", at["gm_id"], at["l"], at["vds"], at["vsb"])
+    with pytest.raises(devices.TableError, match=entry["refused"]):
+        table.at_bias("id_w", 0.6, at["l"], at["vds"], at["vsb"])
+
+
+def test_a_part_of_the_length_axis_reads_as_the_full_table_at_its_lengths(tmp_path):
+    whole = committed("nfet_01v8_lvt")
+    part = devices.Table.load(case_table(tmp_path, REFUSED["lookup"][0]))
+    for length in (0.15, 4.0):
+        for quantity in ("id_w", "gds_id", "cgg_w", "sid_10mhz"):
+            assert part.lookup(quantity, 12.0, length, 0.6) == whole.lookup(quantity, 12.0, 0.5, 0.6)
+            assert part.at_bias(quantity, 0.6, length, 0.6) == whole.at_bias(quantity, 0.6, 0.5, 0.6)
+
+
+def plot_folder(folder, change=None):
+    for name in devices.DEVICES:
+        for temperature in devices.TEMPERATURES:
+            arrays = arrays_of(CASES / f"{name}_tt_27.npz")
+            arrays["temperature"] = np.array(float(temperature))
+            arrays["kelvin"] = np.array(temperature + 273.15)
+            if change and name == "nfet_01v8_lvt" and temperature == 27:
+                change(arrays)
+            devices.write_table(folder / devices.table_name(name, "tt", temperature), arrays)
+    return folder
+
+
+@pytest.mark.parametrize("entry", REFUSED["plot"], ids=[entry["case"] for entry in REFUSED["plot"]])
+def test_a_table_that_would_leave_a_panel_empty_is_not_plotted(tmp_path, capsys, entry):
+    def change(arrays):
+        arrays[entry["nan"]] = np.full_like(arrays[entry["nan"]], np.nan)
+
+    tables = plot_folder(tmp_path / "tables", change)
+    assert cli.main(["plot", "tables", "--tables", str(tables), "--out", str(tmp_path / "plots")]) == 1
+    error = capsys.readouterr().err
+    assert f"{tables / 'nfet_01v8_lvt_tt_27.npz'}: at L = 0.5 um" in error
+    assert re.search(entry["refused"], error)
+    assert_nothing_written(tmp_path / "plots")
+
+
+def test_a_curve_of_one_point_is_plotted(tmp_path):
+    def change(arrays):
+        keep = arrays["gm_id"][0, 0, 24, 60]
+        arrays["gm_id"] = np.full_like(arrays["gm_id"], np.nan)
+        arrays["gm_id"][0, 0, 24, 60] = keep
+
+    tables = plot_folder(tmp_path / "tables", change)
+    assert cli.main(["plot", "tables", "--tables", str(tables), "--out", str(tmp_path / "plots")]) == 0
+    assert len(list((tmp_path / "plots").iterdir())) == 6
+
+
+def test_a_curve_whose_quantities_are_never_finite_together_is_not_plotted(tmp_path, capsys):
+    def change(arrays):
+        arrays["ft"][0, 0, 24, ::2] = np.nan
+        arrays["gm_id"][0, 0, 24, 1::2] = np.nan
+
+    tables = plot_folder(tmp_path / "tables", change)
+    assert cli.main(["plot", "tables", "--tables", str(tables), "--out", str(tmp_path / "plots")]) == 1
+    assert "no bias point has ID/W, gm/ID, gds/ID and fT all to plot" in capsys.readouterr().err
 
 
 def assert_nothing_written(folder):
@@ -349,6 +484,7 @@ def test_plots_are_drawn_for_each_device_and_figure(tmp_path):
         arrays = arrays_of(CASES / f"{name}_tt_27.npz")
         for temperature in devices.TEMPERATURES:
             arrays["temperature"] = np.array(float(temperature))
+            arrays["kelvin"] = np.array(temperature + 273.15)
             devices.write_table(tables / devices.table_name(name, "tt", temperature), arrays)
     cli.main(["plot", "tables", "--tables", str(tables), "--out", str(tmp_path / "plots")])
     drawn = sorted(path.name for path in (tmp_path / "plots").iterdir())
@@ -388,7 +524,7 @@ def test_a_bias_lookup_is_log_linear_in_density_and_linear_elsewhere():
     table = devices.Table(synthetic())
     assert table.at_bias("id_w", 0.25, 0.5, 0.4) == pytest.approx(math.exp(2.5), rel=1e-9)
     assert table.at_bias("gm_id", 0.25, 0.5, 0.4) == pytest.approx(17.5, rel=1e-9)
-    assert table.at_bias("cgg_w", 0.3, 0.75, 0.5) == pytest.approx((1 + 0.75 + 0.5) * 1e-15, rel=1e-9)
+    assert table.at_bias("cgg_w", 0.3, 0.75, 0.5) == pytest.approx(0.75 * (1 + 0.5) * 1e-15, rel=1e-9)
 
 
 def test_a_gate_voltage_is_found_for_a_current_density():
@@ -402,7 +538,7 @@ def test_a_gate_voltage_is_found_for_a_current_density():
     (1.001, 0.5, 0.4, 0.0, "VGS is outside"),
     (-0.001, 0.5, 0.4, 0.0, "VGS is outside"),
     (0.5, 0.499, 0.4, 0.0, "L is outside"),
-    (0.5, 1.001, 0.4, 0.0, "L is outside"),
+    (0.5, 0.751, 0.4, 0.0, "L is outside"),
     (0.5, 0.5, 0.199, 0.0, "VDS is outside"),
     (0.5, 0.5, 0.801, 0.0, "VDS is outside"),
     (0.5, 0.5, 0.4, 0.401, "VSB is outside"),

@@ -1,10 +1,11 @@
 """Figures of the LNA benches, computed from the vectors that their decks write with wrdata.
 
 Each deck in benches/lna writes its vectors into the run's folder, and `python3 -m crasize.measure BENCH`
-reads them there and prints the figures as `name = value` lines. A file, vector or crossing that is
-missing, a sweep or run shorter than its deck's, and any value that is not a finite number raise
-MeasureError, and the command then exits non-zero with the file named. Nothing is printed in place
-of a figure that could not be measured.
+reads them there and prints the figures as `name = value` lines. A file, vector, spot frequency or
+crossing that is missing, a complex vector without both of its columns, a sweep or run shorter than
+its deck's, a loop that does not start with negative feedback, and any value that is not a finite
+number raise MeasureError, and the command then exits non-zero with the file named. Nothing is
+printed in place of a figure that could not be measured.
 """
 
 import argparse
@@ -20,6 +21,7 @@ from crasize import spice
 MID_HZ = 3e6
 BAND_DROP_DB = 3.0
 NOISE_SPOTS_HZ = (1e6, 10e6)
+NOISE_SPOT_TOLERANCE = 1e-6
 NOISE_BAND_HZ = (0.3e6, 30e6)
 OUT_BAND_V = 50e-3
 VCM_BAND_V = 5e-3
@@ -30,6 +32,14 @@ COMPRESSION_DB = 1.0
 AC_SPAN_HZ = (100, 1e9)
 STB_SPAN_HZ = (100, 1e10)
 STARTUP_END_S = 1.2e-3
+
+# The phase of a loop gain at the start of its sweep, from the most lag to the most lead, within
+# which the loop is taken to have negative feedback there. After extraction the LNA's loop leads
+# by up to 17 degrees at 100 Hz, since the boost pair's coupling raises the first stage's gm above
+# the corner of its gate bias, and the common-mode loop lags by up to 95 degrees at 1 kHz, at ff
+# and 120 C. A loop with positive feedback starts near 180 degrees, or near 90 with one pole below
+# the start, and no margin can be read from it.
+LOOP_START_DEG = (-120.0, 30.0)
 
 # The dr deck drives DR_CYCLES_PER_STEP cycles of DR_HZ at each amplitude, and the first
 # DR_SETTLE_CYCLES of each step are discarded.
@@ -94,6 +104,15 @@ def vector(vectors, name, path):
         return vectors[name.lower()]
     except KeyError:
         raise MeasureError(f"{path}: no vector {name} (there are {', '.join(sorted(vectors))})") from None
+
+
+def complex_vector(vectors, name, path):
+    """A vector that must have been written as its real and imaginary columns under its name."""
+    values = vector(vectors, name, path)
+    if not np.iscomplexobj(values):
+        raise MeasureError(f"{path}: {name} heads one column, where a complex vector has its real and "
+                           f"imaginary parts in two side by side; the header may be cut")
+    return values
 
 
 def _increasing(values, what, path):
@@ -172,6 +191,29 @@ def band(frequency, gain, mid=MID_HZ, drop=BAND_DROP_DB, what="gain"):
 
 # Noise
 
+def spot_noise(frequency, density, spots=NOISE_SPOTS_HZ, what="noise"):
+    """The density at each spot frequency, read from the row at that frequency.
+
+    Each spot must be a row of the file within a relative NOISE_SPOT_TOLERANCE, and every row must
+    hold a finite, positive density.
+    """
+    if np.iscomplexobj(density):
+        raise MeasureError(f"{what}: the noise density is written as complex, where it is real")
+    _finite(density, what, "the noise density", frequency)
+    if np.any(density <= 0):
+        raise MeasureError(f"{what}: the noise density is zero or negative at some frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what}: the frequency does not increase from row to row")
+    found = []
+    for spot in spots:
+        rows = np.flatnonzero(np.abs(frequency / spot - 1) <= NOISE_SPOT_TOLERANCE)
+        if len(rows) != 1:
+            listed = ", ".join(f"{value:g}" for value in frequency[:6]) + (", ..." if len(frequency) > 6 else "")
+            raise MeasureError(f"{what}: no row at the spot {spot / 1e6:g} MHz among the frequencies {listed} Hz")
+        found.append(float(density[rows[0]]))
+    return found
+
+
 def noise(frequency, density, spots=NOISE_SPOTS_HZ, span=NOISE_BAND_HZ, what="noise"):
     """Density at the spot frequencies (V/rtHz) and the rms integrated over span (V).
 
@@ -239,15 +281,20 @@ def stability(frequency, loop, what="loop gain"):
     """Least phase margin over every unity crossing, its frequency, and the least gain margin.
 
     The margin at a unity crossing is 180 - |phase|, the phase unwrapped from the start of the
-    sweep, where a loop with DC feedback has a phase near 0. The gain margin is the least of
-    -|T| in dB wherever the phase passes an odd multiple of 180 degrees, or None where it never
-    does. Crossings are interpolated linearly against log frequency.
+    sweep, where a loop with negative feedback has a phase within LOOP_START_DEG. A loop that
+    starts outside it fails. The gain margin is the least of -|T| in dB wherever the phase passes
+    an odd multiple of 180 degrees, or None where it never does. Crossings are interpolated
+    linearly against log frequency.
     """
     _increasing(frequency, "frequency", what)
     _finite(loop, what, "the loop gain", frequency)
     magnitude = np.abs(loop)
     _nonzero(magnitude, what, "the loop gain", frequency)
     decibels, phase, logs = 20 * np.log10(magnitude), _phase_degrees(loop), np.log10(frequency)
+    lag, lead = LOOP_START_DEG
+    if not lag <= phase[0] <= lead:
+        raise MeasureError(f"{what}: the loop gain starts at {phase[0]:.2f} degrees at {frequency[0]:g} Hz, "
+                           f"outside the {lag:g} to {lead:g} degrees of negative feedback, so no margin is read")
 
     crossings = []
     for index in np.nonzero((decibels[:-1] >= 0) != (decibels[1:] >= 0))[0]:
@@ -373,9 +420,9 @@ def compression_point(amplitudes, gains_db, drop=COMPRESSION_DB, what="compressi
 def measure_ac(folder):
     path = folder / "ac.txt"
     vectors = read_vectors(path)
-    antenna = vector(vectors, "v(ant)", path)
+    antenna = complex_vector(vectors, "v(ant)", path)
     _nonzero(antenna, path, "v(ant)", vectors["scale"])
-    gain = vector(vectors, "v(out)", path) / antenna
+    gain = complex_vector(vectors, "v(out)", path) / antenna
     covers(vectors["scale"], AC_SPAN_HZ, path)
     mid_db, low, high = band(vectors["scale"], gain, what=str(path))
     return {"gain_mid_db": mid_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
@@ -387,14 +434,18 @@ def _noise_file(path):
 
 
 def measure_noise(folder):
-    (at_1mhz, at_10mhz), total = _noise_file(folder / "noise.txt")
-    return {"vn_1mhz_nv": at_1mhz * 1e9, "vn_10mhz_nv": at_10mhz * 1e9, "vn_int_uv": total * 1e6}
+    path = folder / "noise.txt"
+    vectors = read_vectors(path)
+    at_1mhz, at_10mhz = spot_noise(vectors["scale"], vector(vectors, "inoise_spectrum", path), what=str(path))
+    return {"vn_1mhz_nv": at_1mhz * 1e9, "vn_10mhz_nv": at_10mhz * 1e9}
 
 
 def _single(vectors, name, path):
     value = vector(vectors, name, path)
     if len(value) != 1:
         raise MeasureError(f"{path}: {name} has {len(value)} values, an operating point one")
+    if np.iscomplexobj(value):
+        raise MeasureError(f"{path}: {name} is written as a complex value, where an operating point is real")
     return float(value[0])
 
 
@@ -408,7 +459,7 @@ def measure_op(folder):
 
 def _stb_run(path):
     vectors = read_vectors(path)
-    run = (vector(vectors, "v(fb)", path), vector(vectors, "i(vprobe)", path))
+    run = (complex_vector(vectors, "v(fb)", path), complex_vector(vectors, "i(vprobe)", path))
     covers(vectors["scale"], STB_SPAN_HZ, path)
     return vectors["scale"], run
 

@@ -166,6 +166,8 @@ def read_output(path, output, deck_name):
     if not path.is_file():
         raise SpiceError(f"{where}: not written")
     text = path.read_text(errors="replace")
+    if not text:
+        raise SpiceError(f"{where}: empty")
     if not text.endswith("\n"):
         raise SpiceError(f"{where}: truncated, its last line has no end")
     lines = text.splitlines()

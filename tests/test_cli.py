@@ -76,3 +76,21 @@ def test_sizes_outside_the_kit_stop_model_and_compare_before_ngspice(tmp_path, f
     error = capsys.readouterr().err
     assert f"crasize: {sizes}: mf.w = 0.3 um" in error
     assert "ngspice ran" not in error
+
+
+@pytest.mark.parametrize("command", ["noise", "compare"])
+@pytest.mark.parametrize("place, message", [("missing/out.txt", "no folder"), ("folder", "is a folder"),
+                                            ("blocker/out.txt", "no folder")])
+def test_an_output_that_cannot_be_written_fails_before_the_run(tmp_path, fake_ngspice, capsys, command, place,
+                                                               message):
+    fake_ngspice("echo 'ngspice ran' >&2; exit 1")
+    (tmp_path / "folder").mkdir()
+    (tmp_path / "blocker").write_text("")
+    out = tmp_path / place
+    arguments = {"noise": ["noise", "lna", "--corner", "tt", "--temp", "27", "--json", str(out)],
+                 "compare": ["compare", "lna", "--tables", str(tmp_path), "--doc", str(out)]}[command]
+    assert cli.main(arguments) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith(f"crasize: {out}: {message}")
+    assert "ngspice ran" not in output.err

@@ -80,6 +80,28 @@ def test_two_pole_stand_in_against_hand_margin(tmp_path, monkeypatch, capsys):
     assert abs(float(figures["fc_mhz"]) - 78.6) < 1.0
 
 
+def test_two_pole_stand_in_with_positive_feedback_fails(tmp_path, monkeypatch, capsys):
+    # X and Y driven the other way round, so that the loop gain is -100 at DC. Its margin was read
+    # as 127 degrees.
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2 rant=2000 lant=4e-6 cant=46e-12 cload=1e-12\n")
+    text = (CASES / "cmloop_two_pole.spice").read_text()
+    for side in ("x", "y"):
+        assert text.count(f"g{side} vss {side} tn vss 1m") == 1
+        text = text.replace(f"g{side} vss {side} tn vss 1m", f"g{side} {side} vss tn vss 1m")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    assert cmloop.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "cmloop.txt: the loop gain starts at 179.9" in captured.err
+    assert "outside the -120 to 30 degrees of negative feedback" in captured.err
+
+
 # The run, with the probe's output written by a stand-in for ngspice
 
 def cmloop_output(path, start, stop):
@@ -125,6 +147,17 @@ def test_sweep_must_cover_the_decks_span(signoff_run, capsys, start, stop, passe
     else:
         assert captured.out == ""
         assert "cmloop.txt: the sweep runs from" in captured.err
+
+
+def test_output_of_an_earlier_run_is_not_read(signoff_run, capsys, fake_ngspice):
+    # An ngspice that writes nothing, where an earlier run left a cmloop.txt that would pass
+    earlier = Path(os.environ["SIGNOFF_DIR"]) / "cmloop.txt"
+    cmloop_output(earlier, 1e3, 1e10)
+    fake_ngspice('echo "No. of Data Rows : 351"\n')
+    assert cmloop.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{earlier}: no such file" in captured.err
 
 
 def test_garbled_output_fails(signoff_run, capsys):

@@ -1,10 +1,14 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from crasize import cli
-from crasize.lna import compare, model
+from crasize.lna import compare, model, netlist
+
+CASES = Path(__file__).parent / "cases"
 
 SIMULATED = {"gain_mid_db": 22.0, "f_low_mhz": 0.12, "f_high_mhz": 45.0, "vn_1mhz_nv": 4.0, "vn_10mhz_nv": 3.9,
              "pm_deg": 60.0}
@@ -51,7 +55,7 @@ def results_for(gain_drop=True):
     if not gain_drop:
         gain = np.full(len(frequency), -12 + 0j)
     ac = np.column_stack([frequency, gain.real, gain.imag, np.ones(len(frequency)), np.zeros(len(frequency))])
-    noise_frequency = model.bench_sweep(*compare.NOISE_SWEEP)
+    noise_frequency = compare.noise_sweep(compare.bench_text("noise", model.point("tt", 27), "lna.spice"))
     noise = np.column_stack([noise_frequency, np.full(len(noise_frequency), 4e-9)])
     stb_frequency = model.bench_sweep(100, 1e10)
     s = 2j * math.pi * stb_frequency
@@ -96,10 +100,66 @@ def test_a_garbled_simulation_output_fails_the_command(tmp_path, fake_ngspice, c
     fake_ngspice('for name in ac.txt noise.txt stb_voltage.txt stb_current.txt breakdown.txt resistors.txt '
                  'capacitors.txt mf.txt bias.txt; do printf "x y\\n1 zz\\n" > "$name"; done\n')
     schematic = tmp_path / "lna.spice"
-    schematic.write_text("* lna\n")
+    netlist.write(out_path=schematic)
     code = cli.main(["compare", "lna", "--netlist", str(schematic), "--tables", str(tmp_path), "--jobs", "1"])
     assert code == 1
     assert "crasize: deck " in capsys.readouterr().err
+
+
+def sizes_from_case(case, folder):
+    """The design's sizes file with each entry of a case file in place of the design's own."""
+    text = (netlist.DESIGN / "sizes.toml").read_text()
+    for block in re.split(r"(?m)^(?=\[)", (CASES / case).read_text()):
+        header = re.match(r"\[(\w+)\]\n", block)
+        if header:
+            entry = rf"(?m)^\[{header.group(1)}\]\n(?:[^\[\n].*\n)*"
+            text, count = re.subn(entry, lambda _: block.strip() + "\n", text)
+            assert count == 1, header.group(1)
+    path = folder / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("given", ["design", "case"])
+def test_a_netlist_written_from_other_sizes_fails_before_ngspice(tmp_path, fake_ngspice, capsys, given):
+    fake_ngspice("echo 'ngspice ran' >&2; exit 1")
+    sizes = sizes_from_case("sizes_mirror_half.toml", tmp_path)
+    schematic = tmp_path / "lna.spice"
+    netlist.write(sizes, out_path=schematic)
+    arguments = ["compare", "lna", "--netlist", str(schematic), "--tables", str(tmp_path)]
+    if given == "case":
+        arguments += ["--sizes", str(sizes)]
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    if given == "design":
+        assert f"crasize: {schematic}: not the netlist written from {netlist.DESIGN / 'sizes.toml'}" in error
+        assert "ngspice ran" not in error
+    else:
+        assert "ngspice ran" in error
+
+
+@pytest.mark.parametrize("text, value", [("1meg", 1e6), ("10MEG", 1e7), ("100k", 1e5), ("1e6", 1e6), ("2.5mhz", 2.5e-3),
+                                         ("1mil", 25.4e-6), (".5g", 5e8)])
+def test_spice_numbers_with_their_suffixes(text, value):
+    assert compare.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_noise_sweep_of_the_spots():
+    assert compare.noise_sweep(["noise v(out) vant dec 1 1meg 10meg"]) == pytest.approx([1e6, 1e7])
+    assert compare.noise_sweep(["* sweep", "NOISE v(out) vant dec 10 100k 100MEG"]) == pytest.approx(
+        np.logspace(5, 8, 31))
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([], "0 noise lines"),
+    (["noise v(out) vant dec 1 1meg 10meg", "noise v(out) vant dec 1 1meg 10meg"], "2 noise lines"),
+    (["noise v(out) vant lin 2 1meg 10meg"], "no sweep by decades"),
+    (["noise v(out) vant dec one 1meg 10meg"], "'one' points a decade"),
+    (["noise v(out) vant dec 1 x1 10meg"], "'x1' is not a number"),
+])
+def test_a_garbled_noise_sweep_fails(lines, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.noise_sweep(lines)
 
 
 def test_a_missing_netlist_fails(tmp_path, capsys):

@@ -88,7 +88,7 @@ def test_header_that_repeats_a_name_fails(tmp_path, header, message):
 def test_ac_sweep_that_starts_late_fails(tmp_path):
     frequency = sweep(1e4, 1e9)
     gain = 10 / (1 + 1e4 / (1j * frequency))
-    write_vectors(tmp_path / "ac.txt", frequency, {"v(out)": gain, "v(ant)": np.ones(len(frequency))})
+    write_vectors(tmp_path / "ac.txt", frequency, {"v(out)": gain, "v(ant)": np.ones(len(frequency), complex)})
     with pytest.raises(MeasureError, match=r"ac.txt: the sweep runs from 10000 to 1e\+09 Hz, not over its deck's 100"):
         measure.measure_ac(tmp_path)
 
@@ -151,10 +151,88 @@ def test_op_without_its_supply_current_fails(tmp_path):
 
 
 def test_noise_without_its_spectrum_fails(tmp_path):
-    frequency = sweep(1e4, 1e8)
-    write_vectors(tmp_path / "noise.txt", frequency, {"onoise_spectrum": np.full(len(frequency), 4e-8)})
+    write_vectors(tmp_path / "noise.txt", [1e6, 1e7], {"onoise_spectrum": [4e-8, 4e-8]})
     with pytest.raises(MeasureError, match="noise.txt: no vector inoise_spectrum"):
         measure.measure_noise(tmp_path)
+
+
+@pytest.mark.parametrize("densities", [(3e-9, 5e-9), (5e-9, 3e-9)])
+def test_noise_reads_each_spot_from_its_row(tmp_path, densities):
+    write_vectors(tmp_path / "noise.txt", [1e6, 1e7], {"inoise_spectrum": list(densities)})
+    figures = measure.measure_noise(tmp_path)
+    assert figures == {"vn_1mhz_nv": pytest.approx(densities[0] * 1e9, rel=1e-9),
+                       "vn_10mhz_nv": pytest.approx(densities[1] * 1e9, rel=1e-9)}
+
+
+@pytest.mark.parametrize("rows, missing", [([1e6], "10 MHz"), ([1e7], "1 MHz"), ([1e6, 2e6], "10 MHz"),
+                                           ([5e5, 1e7], "1 MHz")])
+def test_noise_without_a_spot_fails(tmp_path, rows, missing):
+    write_vectors(tmp_path / "noise.txt", rows, {"inoise_spectrum": [4e-9] * len(rows)})
+    with pytest.raises(MeasureError, match=f"noise.txt: no row at the spot {missing}"):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_cut_at_a_line_boundary_fails(tmp_path):
+    path = write_vectors(tmp_path / "noise.txt", [1e6, 1e7], {"inoise_spectrum": [4e-9, 4e-9]})
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:2]))
+    with pytest.raises(MeasureError, match="noise.txt: no row at the spot 10 MHz"):
+        measure.measure_noise(tmp_path)
+
+
+@pytest.mark.parametrize("offset, found", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_noise_spot_just_inside_and_just_past_its_tolerance(tmp_path, offset, found):
+    write_vectors(tmp_path / "noise.txt", [1e6, 1e7 * (1 + offset)], {"inoise_spectrum": [4e-9, 5e-9]})
+    if found:
+        assert measure.measure_noise(tmp_path)["vn_10mhz_nv"] == pytest.approx(5.0, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="no row at the spot 10 MHz"):
+            measure.measure_noise(tmp_path)
+
+
+@pytest.mark.parametrize("row, message", [
+    (" 1.0e+07 nan\n", "line 3 holds a value that is not finite"),
+    (" 1.0e+07 0\n", "the noise density is zero or negative"),
+    (" 1.0e+07\n", "line 3 has 1 columns"),
+    (" 1.0e+06 4e-9\n", "the frequency does not increase"),
+])
+def test_noise_with_a_bad_row_fails(tmp_path, row, message):
+    (tmp_path / "noise.txt").write_text(" frequency inoise_spectrum\n 1.0e+06 4e-9\n" + row)
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_density_written_as_complex_fails(tmp_path):
+    write_vectors(tmp_path / "noise.txt", [1e6, 1e7], {"inoise_spectrum": np.array([4e-9 + 0j, 4e-9 + 0j])})
+    with pytest.raises(MeasureError, match="noise.txt: the noise density is written as complex"):
+        measure.measure_noise(tmp_path)
+
+
+def test_op_supply_current_written_as_complex_fails(tmp_path):
+    write_vectors(tmp_path / "op.txt", [0.0], {"i(vvdd)": np.array([-310e-6 + 1e-6j])}, scale_name="v(vdd)")
+    with pytest.raises(MeasureError, match=r"op.txt: i\(vvdd\) is written as a complex value"):
+        measure.measure_op(tmp_path)
+
+
+@pytest.mark.parametrize("bench, file, vectors", [
+    ("ac", "ac.txt", ("v(out)", "v(ant)")),
+    ("stb", "stb_voltage.txt", ("v(fb)", "i(vprobe)")),
+])
+@pytest.mark.parametrize("cut", [0, 1])
+def test_complex_vector_in_one_column_fails(tmp_path, bench, file, vectors, cut):
+    # One of the two complex vectors keeps only its real column, under a header cut to match.
+    frequency = sweep(*(measure.AC_SPAN_HZ if bench == "ac" else measure.STB_SPAN_HZ))
+    if bench == "ac":
+        write_ac(tmp_path, np.ones(len(frequency), complex))
+    else:
+        write_stb(tmp_path, frequency, two_pole_loop(frequency))
+    path = tmp_path / file
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    dropped = names.index(vectors[cut]) + 1
+    rows = [" ".join(word for index, word in enumerate(line.split()) if index != dropped) for line in lines]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match=rf"{file}: {re.escape(vectors[cut])} heads one column"):
+        getattr(measure, f"measure_{bench}")(tmp_path)
 
 
 @pytest.mark.parametrize("bench, span", [("ac", measure.AC_SPAN_HZ), ("stb", measure.STB_SPAN_HZ)])
@@ -437,6 +515,34 @@ def test_stb_prints_that_there_is_no_gain_margin(tmp_path, capsys):
     assert lines[0].startswith("pm_deg = 51.9")
     assert lines[1] == "gm_db: none, the loop phase never reaches -180 degrees up to 10000 MHz"
     assert lines[2].startswith("fc_mhz = 0.786")
+
+
+@pytest.mark.parametrize("start_deg, read", [(29.9, True), (30.1, False), (-119.9, True), (-120.1, False),
+                                             (179.0, False), (-179.0, False)])
+def test_loop_start_just_inside_and_just_past_negative_feedback(start_deg, read):
+    # The phase falls 90 degrees a decade from 1 MHz, and |T| crosses 1 at 10 MHz.
+    frequency = sweep()
+    loop = loop_gain(frequency, [(2, 40), (7, 0), (10, -60)],
+                     [(2, start_deg), (6, start_deg), (7, start_deg - 90), (10, start_deg - 100)])
+    if read:
+        margin, crossover, _ = measure.stability(frequency, loop)
+        assert margin == pytest.approx(180 - abs(start_deg - 90), abs=1e-6)
+        assert crossover == pytest.approx(1e7, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match=f"the loop gain starts at {start_deg:.2f} degrees at 100 Hz, "
+                                               f"outside the -120 to 30 degrees of negative feedback"):
+            measure.stability(frequency, loop)
+
+
+def test_stb_of_a_loop_with_positive_feedback_fails(tmp_path, capsys):
+    # The two-pole loop with its sign turned starts at 180 - atan(0.1) - atan(1e-4) = 174.28 degrees,
+    # and a margin of 128.1 degrees was read from it.
+    frequency = sweep()
+    write_stb(tmp_path, frequency, -two_pole_loop(frequency))
+    assert measure.main(["stb", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "the loop gain starts at 174.28 degrees at 100 Hz" in output.err
 
 
 def test_stb_where_the_injected_current_all_returns_fails(tmp_path, capsys):

@@ -34,7 +34,8 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|s
 def ngspice(folder, text):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)},
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "ROOT": str(ROOT)},
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
@@ -43,9 +44,15 @@ def ngspice(folder, text):
     return log
 
 
+NODESET_INCLUDE = ".include $ROOT/benches/lna/nodeset.spice"
+
+
 def run_bench(folder, bench, standin, temp=27, **parameters):
+    # The operating-point guesses and the startup's rest name nets of the block, which a stand-in
+    # lacks, and KLU stops on a guess that it has no matrix element for.
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
-    deck = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    deck = "\n".join(line for line in lines if line.strip().lower() != ".end" and line.strip() != NODESET_INCLUDE
+                      and not line.startswith(".ic "))
     values = LOCKED | parameters
     ngspice(folder, "\n".join([f"* {bench} on {standin}", f".temp {temp}", f'.include "{CASES / standin}"', deck,
                                *(f".param {name}={value}" for name, value in values.items()), ".end", ""]))
@@ -68,6 +75,17 @@ def test_ac_band_edges(tmp_path, low_hz, high_hz, expected):
     assert figures["gain_mid_db"] == pytest.approx(expected[0], abs=1e-3)
     assert figures["f_low_mhz"] == pytest.approx(expected[1], rel=1e-3)
     assert figures["f_high_mhz"] == pytest.approx(expected[2], rel=1e-3)
+
+
+def test_ac_with_a_header_cut_to_one_column_of_v_out_fails(tmp_path):
+    # Read with the real part of v(out) alone, the upper edge of 80.12 MHz came out near 52 MHz.
+    run_bench(tmp_path, "ac", "band_rc.spice", band_low_hz=150e3, band_high_hz=80e6)
+    path = tmp_path / "ac.txt"
+    lines = path.read_text().splitlines()
+    assert lines[0].split() == ["frequency", "v(out)", "v(out)", "v(ant)", "v(ant)"]
+    path.write_text("".join(" ".join(line.split()[:2] + line.split()[3:]) + "\n" for line in lines))
+    with pytest.raises(MeasureError, match=r"ac.txt: v\(out\) heads one column"):
+        measure.measure_ac(tmp_path)
 
 
 def test_ac_edge_below_the_sweep_fails(tmp_path):
@@ -107,6 +125,17 @@ def test_stb_two_pole_loop(tmp_path):
     returned = measure.read_vectors(direct / "direct.txt")
     assert np.allclose(returned["scale"], frequency, rtol=1e-9)
     assert np.allclose(measure.tian_loop_gain((v1, i1), (v2, i2)), -returned["v(divided)"], rtol=1e-5)
+
+
+def test_stb_of_the_stand_in_with_positive_feedback_fails(tmp_path, tmp_path_factory):
+    # The first transconductor turned round, so that the divider feeds the amplifier's output back in phase
+    standin = tmp_path_factory.mktemp("case") / "loop_two_pole_positive.spice"
+    text = (CASES / "loop_two_pole.spice").read_text()
+    assert text.count("gfirst first vss control vss 1m") == 1
+    standin.write_text(text.replace("gfirst first vss control vss 1m", "gfirst vss first control vss 1m"))
+    run_bench(tmp_path, "stb", standin)
+    with pytest.raises(MeasureError, match="the loop gain starts at 179.4. degrees at 100 Hz, outside the -120 to 30"):
+        measure.measure_stb(tmp_path)
 
 
 # startup
@@ -186,6 +215,61 @@ def test_release_of_the_designed_and_a_long_timer(tmp_path, patch):
             assert "so the bypass never opens" in str(error)
 
 
+# Operating-point guesses
+
+def block_nets(path):
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "lna"])
+    nets = set()
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        if line.strip() and line[0] not in "*.+":
+            nets.update(field.lower() for field in line.split()[1:] if "=" not in field)
+    return nets
+
+
+def test_guesses_name_nets_of_the_block_and_the_benches(tmp_path):
+    netlist.write(netlist.DESIGN / "sizes.toml", netlist.DESIGN / "lna.spice.in", out_path=tmp_path / "lna.spice")
+    nets = block_nets(tmp_path / "lna.spice")
+    guessed = re.findall(r"v\(([^)]+)\)", (BENCHES / "nodeset.spice").read_text())
+    assert len(guessed) > 20
+    inner = [name[len("xdut."):] for name in guessed if name.startswith("xdut.")]
+    assert not [name for name in inner if name not in nets]
+    outer = [name for name in guessed if not name.startswith("xdut.")]
+    for bench in ("ac", "noise", "op", "stb", "dr"):
+        text = (BENCHES / f"{bench}.sp").read_text()
+        assert text.count(NODESET_INCLUDE) == 1
+        assert all(re.search(rf"\s{name}\s", text) for name in outer), bench
+
+
+def test_startup_holds_every_guessed_net_at_rest():
+    guessed = re.findall(r"v\(([^)]+)\)=", (BENCHES / "nodeset.spice").read_text())
+    text = (BENCHES / "startup.sp").read_text()
+    assert text.count(NODESET_INCLUDE) == 1
+    held = dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(line for line in text.splitlines() if line.startswith(".ic"))))
+    assert sorted(held) == sorted(guessed)
+    assert set(held.values()) == {"0"}
+    assert re.search(r"^tran .* uic$", text, re.M)
+
+
+def test_guesses_leave_the_operating_point(tmp_path):
+    # The noise bench on the schematic netlist at ss and -40 C, with its guesses and without
+    netlist.write(netlist.DESIGN / "sizes.toml", netlist.DESIGN / "lna.spice.in", out_path=tmp_path / "lna.spice")
+    figures, logs = {}, {}
+    for guessed in (True, False):
+        folder = tmp_path / ("guessed" if guessed else "plain")
+        folder.mkdir()
+        lines = compare.bench_text("noise", model.point("ss", -40), tmp_path / "lna.spice")
+        if not guessed:
+            lines = [line for line in lines if not line.startswith(".include") or "nodeset" not in line]
+        logs[guessed] = ngspice(folder, "\n".join(lines) + "\n")
+        figures[guessed] = measure.measure_noise(folder)
+    assert "gmin stepping" not in logs[True]
+    for name in figures[True]:
+        assert figures[True][name] == pytest.approx(figures[False][name], rel=1e-4)
+
+
 # op
 
 @pytest.mark.parametrize("temp", [-40, 27, 120])
@@ -199,20 +283,20 @@ def test_op_supply_current_with_the_ptat_reference(tmp_path, temp):
 
 def test_noise_of_one_resistor(tmp_path):
     # The limiter's 1 kOhm reaches the output with the signal's gain of 10, so the input noise
-    # is sqrt(4 k 300.15 K 1 kOhm) = 4.0714 nV/rtHz, and 4.0714 nV sqrt(29.7 MHz) = 22.188 uV.
+    # is sqrt(4 k 300.15 K 1 kOhm) = 4.0714 nV/rtHz.
     run_bench(tmp_path, "noise", "limiter.spice")
     figures = measure.measure_noise(tmp_path)
+    assert set(figures) == {"vn_1mhz_nv", "vn_10mhz_nv"}
     assert figures["vn_1mhz_nv"] == pytest.approx(4.0714, rel=2e-4)
     assert figures["vn_10mhz_nv"] == pytest.approx(4.0714, rel=2e-4)
-    assert figures["vn_int_uv"] == pytest.approx(22.188, rel=2e-4)
 
 
 def test_dr_of_a_clipping_stage(tmp_path):
     # A gain of G = 10 clipped at vs = 0.3 V. For a sine of amplitude A > vs/G the fundamental
     # has the gain G (2/pi)(asin(a) + a sqrt(1 - a^2)), a = vs/(G A), which is 1 dB down at
     # a = 0.793939, so A = 30 mV/0.793939 = 37.786 mV. Between the steps of 36 and 40 mV the
-    # log interpolation gives 0.2% less. With the noise above, dr = 20 log(26.719 mV/22.188 uV)
-    # = 61.61 dB.
+    # log interpolation gives 0.2% less. With the 4.0714 nV/rtHz of the noise test over 0.3 to
+    # 30 MHz, 22.188 uV, dr = 20 log(26.719 mV/22.188 uV) = 61.61 dB.
     run_bench(tmp_path, "dr", "limiter.spice")
     figures = measure.measure_dr(tmp_path)
     assert figures["p1db_mv"] == pytest.approx(37.786, rel=5e-3)

@@ -1,4 +1,7 @@
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +10,7 @@ from crasize import cli, devices, measure, spice
 from crasize.lna import compare, model, netlist
 
 BOLTZMANN = 1.380649e-23
+CASES = Path(__file__).parent / "cases"
 
 
 # The paper's equations, worked by hand
@@ -54,7 +58,8 @@ def network(**changes):
     """Amplifier and feedback with round values, every device noise 4kT gamma gm."""
     values = dict(
         kelvin=300.0, antenna=(2000.0, 4e-6, 46e-12), g_mp=2e-3, g_mn=2e-3, r_1=10e3, c_x=1e-12, c_y=1e-12,
-        g_m6=5e-4, g_2=1e-5, c_2=1e-12, c_c=0.5e-12, r_c=5e3, mirror_pole=2 * math.pi * 500e6,
+        g_m6=5e-4, g_2=1e-5, c_2=1e-12, c_c=0.5e-12, r_c=5e3, mirror_pole=2 * math.pi * 500e6, g_m5=1.25e-4,
+        mirror_ratio=4.0,
         c_in_gate=0.3e-12, c_gd1=10e-15, c_b=4e-12, c_gate_b=0.3e-12, c_gd_b=50e-15, g_0=2.5e-6, r_z=30e3,
         c_f=3e-12, c_p=80e-15, c_v=8e-12, g_vcm=2e-9, g_gate=2e-9, g_tail=4e-3, mirror_gain=40.0, mn1_gain=0.5,
     )
@@ -115,6 +120,15 @@ def test_a_two_pole_loop_against_the_hand_margin():
     assert margin == pytest.approx(hand, abs=0.5)
 
 
+def test_a_model_loop_with_positive_feedback_fails_as_a_model_error(monkeypatch):
+    # Y drives out through M6 the other way round, which turns the loop's sign.
+    net = network(g_m6=-5e-4, g_m5=-1.25e-4)
+    monkeypatch.setattr(model, "operating_point", lambda *arguments: None)
+    monkeypatch.setattr(model, "network", lambda *arguments: net)
+    with pytest.raises(model.ModelError, match="model at tt 27 C: the loop gain starts at"):
+        model.predict({}, {}, None, model.point("tt", 27))
+
+
 def test_the_gain_in_band_is_ca_over_cf():
     net = network()
     assert abs(net.gain(np.array([3e6]))[0]) == pytest.approx(46 / 3, rel=0.1)
@@ -161,6 +175,22 @@ def test_pending_rows_hold_failures_open_and_stale_rows_fail(tmp_path):
 def test_a_missing_pending_list_fails(tmp_path):
     with pytest.raises(model.ModelError, match="cannot read"):
         model.pending_rows(tmp_path / "pending", "crasize:")
+
+
+@pytest.mark.parametrize("entry, message", [("m8", r"m8.w \(m8 has l, nf, wdith\)"),
+                                            ("rz", r"rz.wname \(rz has l, segments, wnme\)")])
+def test_a_misspelled_size_key_is_named(entry, message):
+    sizes = netlist.read_sizes()
+    sizes[entry] = tomllib.loads((CASES / "sizes_misspelled_keys.toml").read_text())[entry]
+    with pytest.raises(model.ModelError, match=f"the sizes have no {message}"):
+        model.elements_deck(sizes, model.point("tt", 27))
+
+
+def test_a_missing_size_entry_is_named():
+    sizes = netlist.read_sizes()
+    del sizes["mnt"]
+    with pytest.raises(model.ModelError, match="the sizes have no entry mnt"):
+        model.check_sizes(sizes)
 
 
 # Points and limits of the specification
@@ -337,3 +367,39 @@ def test_a_device_out_of_saturation_fails_the_model_command(tables, tmp_path, ca
     assert cli.main(["model", "lna", "--corner", "tt", "--temp", "27", "--tables", str(tables), "--sizes", str(sizes),
                      "--jobs", "1", "--pending", str(pending)]) == 0
     assert "open, pending crasize:equations:saturation_tt_27_mpt" in capsys.readouterr().out
+
+
+# The second stage's mirror, 1:2 against the committed 1:4
+
+def sizes_from_case(case, folder):
+    """The design's sizes file with each entry of a case file in place of the design's own."""
+    text = (netlist.DESIGN / "sizes.toml").read_text()
+    for block in re.split(r"(?m)^(?=\[)", (CASES / case).read_text()):
+        header = re.match(r"\[(\w+)\]\n", block)
+        if header:
+            entry = rf"(?m)^\[{header.group(1)}\]\n(?:[^\[\n].*\n)*"
+            text, count = re.subn(entry, lambda _: block.strip() + "\n", text)
+            assert count == 1, header.group(1)
+    path = folder / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("case", [
+    "sizes_mirror_half.toml",
+    pytest.param(None, marks=pytest.mark.xfail(raises=AssertionError,
+                                               reason="at the committed 1:4 mirror the model gives the second stage "
+                                                      "4.1% and 5.6% of the noise power at 1 and 10 MHz, where ngspice "
+                                                      "finds 6.8% and 8.7%")),
+])
+def test_the_second_stage_share_within_a_factor_of_1_5_of_ngspice(tables, tmp_path, case):
+    # With M8 at half its width, the model that took a 1:4 mirror gave the second stage 10.6% and
+    # 14.3%, where ngspice finds 5.9% and 7.6%.
+    sizes = sizes_from_case(case, tmp_path) if case else netlist.DESIGN / "sizes.toml"
+    schematic = tmp_path / "lna.spice"
+    netlist.write(sizes, out_path=schematic)
+    result = compare.compare(tables, schematic, sizes, jobs=2, work=tmp_path / "spice")
+    modelled, simulated = result.prediction.contributors["second stage"], result.simulated_shares["second stage"]
+    for spot, (share, found) in enumerate(zip(modelled, simulated)):
+        assert 1 / 1.5 <= share / found <= 1.5, (spot, share, found)
+    assert result.prediction.network.mirror_ratio == pytest.approx(2.0 if case else 4.0, rel=0.05)

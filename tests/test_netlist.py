@@ -1,8 +1,11 @@
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from crasize.lna import netlist
+
+BAD_ENTRIES = tomllib.loads((Path(__file__).parent / "cases" / "sizes_bad_entries.toml").read_text())
 
 TEMPLATE = "* test\n.subckt lna a b\nx1 a b sky130_fd_pr__nfet_01v8_lvt w=${m1_w} l=${m1_l} nf=${m1_nf}\n.ends lna\n"
 
@@ -34,8 +37,17 @@ def test_missing_size_fails(tmp_path):
 
 def test_unused_size_fails(tmp_path):
     sizes, template, out = write_case(tmp_path, "[m1]\nw = 10.0\nl = 0.5\nnf = 2\n[m9]\nw = 1.0\n")
-    with pytest.raises(netlist.SizesError, match="m9_w"):
+    with pytest.raises(netlist.SizesError, match=r"sizes no netlist line uses: \[m9\]"):
         netlist.write(sizes, template, out)
+
+
+@pytest.mark.parametrize("case", sorted(BAD_ENTRIES))
+def test_a_bad_entry_is_named(tmp_path, case):
+    sizes, template, out = write_case(tmp_path, BAD_ENTRIES[case]["sizes"])
+    with pytest.raises(netlist.SizesError) as raised:
+        netlist.write(sizes, template, out)
+    assert str(raised.value) == f"{sizes}: {BAD_ENTRIES[case]['error']}"
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("value", ["0", "-1.0", '"ten"', "true"])

@@ -16,6 +16,9 @@ cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
 
+* operating-point guesses
+.include $ROOT/benches/lna/nodeset.spice
+
 * KLU solves the extracted netlist three to four times faster than the default solver.
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cmloop import logical_lines, ngspice, read_text, subcircuit
+from cmloop import NODESET, logical_lines, ngspice, read_text, subcircuit
 from crasize.measure import MeasureError, read_vectors, settle_time, vector
 
 SIDES = ("x", "y")
@@ -47,6 +47,7 @@ END_S = 18.5e-9
 DECK = """LNA common-mode kick on X and Y
 .include {header}
 .include {netlist}
+.include {nodeset}
 xdut vdd vss in out fb vtune ibias lna
 vvdd vdd 0 dc {{vdd}}
 vvss vss 0 dc 0
@@ -125,7 +126,7 @@ def main():
     try:
         (folder / "cmkick.spice").write_text(add_kick(read_text(netlist)))
         (folder / "cmkick.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmkick.spice").resolve(),
-                                                      step=STEP_S, end=END_S))
+                                                      nodeset=NODESET, step=STEP_S, end=END_S))
         ngspice(folder, "cmkick.sp", "cmkick.out")
         settled, peak = measure(folder)
     except (MeasureError, OSError) as error:

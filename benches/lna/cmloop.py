@@ -12,13 +12,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from crasize.measure import MeasureError, covers, read_vectors, stability, vector
+from crasize.measure import MeasureError, complex_vector, covers, read_vectors, stability
 from crasize.spice import ERROR_LINE
 
 TAIL = "tn"
 SIDES = ("x", "y")
 BREAK_PORT = "cminj"
 SPAN_HZ = (1e3, 1e10)
+NODESET = Path(__file__).resolve().parent / "nodeset.spice"
 
 
 def read_text(path):
@@ -86,6 +87,7 @@ def break_loop(netlist, cell="lna"):
 DECK = """LNA common-mode loop, broken at the tail gates
 .include {header}
 .include {netlist}
+.include {nodeset}
 xdut vdd vss in out fb vtune ibias {port} lna
 vvdd vdd 0 dc {{vdd}}
 vvss vss 0 dc 0
@@ -129,7 +131,7 @@ def measure(folder):
     vectors = read_vectors(data)
     frequency = vectors["scale"]
     covers(frequency, SPAN_HZ, data)
-    loop = -(vector(vectors, "v(xdut.x)", data) + vector(vectors, "v(xdut.y)", data)) / 2
+    loop = -(complex_vector(vectors, "v(xdut.x)", data) + complex_vector(vectors, "v(xdut.y)", data)) / 2
     margin, crossover, _ = stability(frequency, loop, what=str(data))
     return margin, crossover
 
@@ -147,7 +149,9 @@ def main():
         broken = break_loop(read_text(netlist))
         (folder / "cmloop.spice").write_text(broken)
         (folder / "cmloop.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmloop.spice").resolve(),
-                                                      port=BREAK_PORT, start=SPAN_HZ[0], stop=SPAN_HZ[1]))
+                                                      nodeset=NODESET, port=BREAK_PORT, start=SPAN_HZ[0], stop=SPAN_HZ[1]))
+        # An output left from an earlier run would be read if ngspice wrote none.
+        (folder / "cmloop.txt").unlink(missing_ok=True)
         ngspice(folder, "cmloop.sp", "cmloop.out")
         margin, crossover = measure(folder)
     except (MeasureError, OSError) as error:

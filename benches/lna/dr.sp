@@ -12,15 +12,17 @@ bref vdd ibias i=10u*(temper+273.15)/300.15
 * Each amplitude lasts 6 cycles (2 us) and changes at a zero crossing. crasize.measure
 * discards the first 3 cycles of each step and reads the gain from the other 3.
 vant ant_s 0 dc 0 ac 1
-bstep ant ant_s v=(time<2u ? 1m : time<4u ? 4m : time<6u ? 8m : time<8u ? 12m :
-+ time<10u ? 16m : time<12u ? 20m : time<14u ? 24m : time<16u ? 28m :
-+ time<18u ? 32m : time<20u ? 36m : time<22u ? 40m : time<24u ? 48m :
-+ time<26u ? 56m : time<28u ? 64m : time<30u ? 80m : 100m)*sin(6.283185307179586*3e6*time)
+bstep ant ant_s v=(time<2u ? 1m : time<4u ? 20m : time<6u ? 24m : time<8u ? 28m :
++ time<10u ? 32m : time<12u ? 36m : time<14u ? 40m : time<16u ? 48m :
++ time<18u ? 56m : time<20u ? 64m : time<22u ? 80m : 100m)*sin(6.283185307179586*3e6*time)
 rant ant ant_r {rant} noisy=0
 lant ant_r ant_l {lant}
 cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
+
+* operating-point guesses
+.include $ROOT/benches/lna/nodeset.spice
 
 * The transient starts from the operating point. The small-signal reference is the gain of
 * the first step, 1 mV peak, and p1db_mv is where the gain has fallen 1 dB below it.
@@ -31,10 +33,10 @@ set num_threads=1
 option klu
 set wr_vecnames
 set wr_singlescale
-tran 8n 32u 0 8n
+tran 8n 24u 0 8n
 wrdata dr_tran.txt v(ant) v(out)
 option sparse
-noise v(out) vant dec 10 100k 100meg
+noise v(out) vant dec 10 300k 30meg
 setplot noise1
 wrdata dr_noise.txt inoise_spectrum
 .endc

@@ -16,13 +16,16 @@ cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
 
-* The spots at 1 and 10 MHz lie on the sweep's points, so 10 points a decade lose nothing there.
+* operating-point guesses
+.include $ROOT/benches/lna/nodeset.spice
+
+* The rows read only the spots at 1 and 10 MHz, so the analysis runs at those two frequencies.
 * ngspice refuses .noise under KLU, so this deck keeps the default solver.
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-noise v(out) vant dec 10 100k 100meg
+noise v(out) vant dec 1 1meg 10meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

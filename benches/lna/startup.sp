@@ -25,6 +25,16 @@ cant ant_l in {cant}
 cload out 0 {cload}
 vfb out fb dc 0
 
+* operating-point guesses, and the block at rest
+* Under uic ngspice starts the transient from the guesses, so each guessed net also gets an
+* .ic of 0. An .ic only counts in the transient's own operating point, which uic skips.
+.include $ROOT/benches/lna/nodeset.spice
+.ic v(in)=0 v(out)=0 v(ibias)=0
+.ic v(xdut.vcm)=0 v(xdut.vcmr)=0 v(xdut.gvr)=0 v(xdut.nrz)=0 v(xdut.ncc)=0
+.ic v(xdut.x)=0 v(xdut.y)=0 v(xdut.z)=0 v(xdut.tp)=0 v(xdut.tn)=0
+.ic v(xdut.gb1)=0 v(xdut.gb2)=0 v(xdut.vbn)=0 v(xdut.gbr)=0 v(xdut.tr)=0
+.ic v(xdut.pc)=0 v(xdut.por)=0 v(xdut.porb)=0
+
 * KLU solves the extracted netlist three to four times faster than the default solver, so the
 * transient runs under it. The operating point does not: at sf and -40 C, where vcm hangs on
 * hundreds of Gohm, KLU's op put vcm 8.6 mV from the default solver's, and the transient settled

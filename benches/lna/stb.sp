@@ -23,6 +23,9 @@ cload out 0 {cload}
 vprobe fb out dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
 
+* operating-point guesses
+.include $ROOT/benches/lna/nodeset.spice
+
 * KLU solves the extracted netlist three to four times faster than the default solver.
 .control
 set num_threads=1

@@ -19,8 +19,9 @@ from crasize.lna import model, netlist
 
 FACTOR = 2.0
 BENCHES = netlist.ROOT / "benches" / "lna"
-# The noise bench's sweep, start, stop and points a decade
-NOISE_SWEEP = (1e5, 1e8, 10)
+# ngspice's scale suffixes
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
 
 # Figures compared, with their names in the tables. The gain is compared as a linear ratio.
 FIGURES = {
@@ -106,7 +107,33 @@ def bench_text(name, at, schematic, kit=devices.KIT):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise CompareError(f"{path}: cannot read ({error.strerror})") from None
+    # signoff runs a deck with ROOT set to the project's root, which is written in here instead.
+    lines = [line.replace("$ROOT", str(netlist.ROOT)) for line in lines]
     return lines[:1] + header(at, schematic, kit) + lines[1:]
+
+
+def spice_number(text):
+    """A number as ngspice reads it, with its scale suffix and any letters after that."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                         text.lower())
+    if match is None:
+        raise CompareError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def noise_sweep(lines):
+    """The frequencies of the noise bench's sweep, from the noise line of its control section."""
+    found = [words for words in map(str.split, lines) if words and words[0].lower() == "noise"]
+    if len(found) != 1:
+        raise CompareError(f"{BENCHES / 'noise.sp'}: {len(found)} noise lines, where the bench has one")
+    words = found[0]
+    if len(words) < 7 or words[3].lower() != "dec":
+        raise CompareError(f"{BENCHES / 'noise.sp'}: '{' '.join(words)}' is no sweep by decades")
+    try:
+        per_decade = int(words[4])
+    except ValueError:
+        raise CompareError(f"{BENCHES / 'noise.sp'}: {words[4]!r} points a decade is no whole number") from None
+    return model.bench_sweep(spice_number(words[5]), spice_number(words[6]), per_decade)
 
 
 def breakdown_text(at, schematic, kit=devices.KIT):
@@ -126,14 +153,14 @@ def breakdown_text(at, schematic, kit=devices.KIT):
 def decks(at, schematic, kit=devices.KIT):
     init = devices.spinit(kit)
     stb = ("frequency", "v(fb)", "v(fb)", "i(vprobe)", "i(vprobe)")
-    ac, noise, loop = len(model.AC_HZ), len(model.bench_sweep(*NOISE_SWEEP)), len(model.STB_HZ)
+    texts = {name: bench_text(name, at, schematic, kit) for name in ("ac", "noise", "stb")}
+    ac, noise, loop = len(model.AC_HZ), len(noise_sweep(texts["noise"])), len(model.STB_HZ)
     specification = {
         "ac": [spice.Output("ac.txt", ac, ("frequency", "v(out)", "v(out)", "v(ant)", "v(ant)"))],
         "noise": [spice.Output("noise.txt", noise, ("frequency", "inoise_spectrum"))],
         "stb": [spice.Output("stb_voltage.txt", loop, stb), spice.Output("stb_current.txt", loop, stb)],
     }
-    found = [spice.Deck(name, "\n".join(bench_text(name, at, schematic, kit)) + "\n", outputs, init)
-             for name, outputs in specification.items()]
+    found = [spice.Deck(name, "\n".join(texts[name]) + "\n", outputs, init) for name, outputs in specification.items()]
     found.append(spice.Deck("breakdown", "\n".join(breakdown_text(at, schematic, kit)) + "\n",
                             [spice.Output("breakdown.txt", len(measure.NOISE_SPOTS_HZ), named=True)], init))
     return found
@@ -158,19 +185,19 @@ def simulated_figures(results, deck_list):
     figures = {}
     try:
         ac = vectors("ac", "ac.txt")
-        gain = measure.vector(ac, "v(out)", "ac.txt") / measure.vector(ac, "v(ant)", "ac.txt")
+        gain = measure.complex_vector(ac, "v(out)", "ac.txt") / measure.complex_vector(ac, "v(ant)", "ac.txt")
         figures["gain_mid_db"], low, high = measure.band(ac["scale"], gain, what="ac.txt")
         figures["f_low_mhz"], figures["f_high_mhz"] = low / 1e6, high / 1e6
 
         noise = vectors("noise", "noise.txt")
-        (at_1mhz, at_10mhz), _ = measure.noise(noise["scale"], measure.vector(noise, "inoise_spectrum", "noise.txt"),
+        at_1mhz, at_10mhz = measure.spot_noise(noise["scale"], measure.vector(noise, "inoise_spectrum", "noise.txt"),
                                                what="noise.txt")
         figures["vn_1mhz_nv"], figures["vn_10mhz_nv"] = at_1mhz * 1e9, at_10mhz * 1e9
 
         runs = []
         for file in ("stb_voltage.txt", "stb_current.txt"):
             stb = vectors("stb", file)
-            runs.append((measure.vector(stb, "v(fb)", file), measure.vector(stb, "i(vprobe)", file)))
+            runs.append((measure.complex_vector(stb, "v(fb)", file), measure.complex_vector(stb, "i(vprobe)", file)))
         figures["pm_deg"], crossover, _ = measure.stability(stb["scale"], measure.tian_loop_gain(*runs),
                                                             what="stb")
         figures["fc_mhz"] = crossover / 1e6
@@ -222,16 +249,25 @@ class Comparison:
 def compare(tables_folder, schematic, sizes_path=netlist.DESIGN / "sizes.toml", corner="tt", temperature=27,
             jobs=None, work=Path("build/spice/compare"), kit=devices.KIT):
     at = model.point(corner, temperature)
-    sizes = netlist.checked(sizes_path)[1]
+    data, sizes, written = netlist.checked(sizes_path)
     if not Path(schematic).is_file():
         raise CompareError(f"{schematic}: no netlist; make netlist writes it")
+
+    # The model reads the sizes and ngspice the netlist, so both must be the same design.
+    try:
+        given = Path(schematic).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CompareError(f"{schematic}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    if given != written:
+        raise CompareError(f"{schematic}: not the netlist written from {sizes_path}; "
+                           f"crasize netlist lna --sizes {sizes_path} writes it")
     deck_list = decks(at, schematic, kit) + [model.elements_deck(sizes, at, kit)]
     results = spice.run(deck_list, jobs=jobs, work=work)
     parts = model.read_elements(sizes, results[deck_list[-1].name])
     prediction = model.predict(sizes, model.load_tables(tables_folder, at), parts, at)
     simulated = simulated_figures(results, deck_list)
     found = shares(results["breakdown"]["breakdown.txt"])
-    digest = hashlib.sha256(Path(sizes_path).read_bytes()).hexdigest()[:12]
+    digest = hashlib.sha256(data).hexdigest()[:12]
     return Comparison(at, judge(prediction.figures, simulated), prediction, simulated, found, digest,
                       spice.version())
 

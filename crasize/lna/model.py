@@ -56,6 +56,12 @@ SATURATED = {
 }
 # The size entry that each instance is drawn from
 SIZE_OF = {"m2": "m1", "mb1": "mb", "mb2": "mb", "mta": "mnt", "mtb": "mnt"}
+# The keys that the model reads from each size entry besides the saturated transistors' w and l
+NEEDED = {
+    **{name: ("wname", "l") for name in ("rv", "rt", "rc", "rz")},
+    **{name: ("w", "l", "m") for name in ("cb", "cx", "cv", "cc", "cf", "cp")},
+    **{name: ("w", "l") for name in ("mf", "mn0", "prq", "prs", "pr")},
+}
 
 
 class ModelError(ValueError):
@@ -216,11 +222,9 @@ def _within(axis, values, at, what):
 
 def elements_deck(sizes, at, kit=devices.KIT, vtune=1.2):
     """One deck of every resistor, capacitor, Mf and one bias resistor with its replica, at a point."""
+    check_sizes(sizes)
     resistors = {name: entry for name, entry in sizes.items() if "wname" in entry}
     capacitors = {name: entry for name, entry in sizes.items() if "m" in entry}
-    for name in ("rv", "rt", "rc", "rz", "cb", "cx", "cv", "cc", "cf", "cp", "mf", "mn0", "prq", "prs", "pr"):
-        if name not in sizes:
-            raise ModelError(f"the sizes have no {name}")
     reference = REFERENCE_A * at.kelvin / REFERENCE_K
 
     lines = [f"LNA parts outside the tables at {at.name}", *devices.models(at.process, at.res, at.cap, kit),
@@ -294,6 +298,18 @@ def elements_deck(sizes, at, kit=devices.KIT, vtune=1.2):
     return spice.Deck(name, "\n".join(lines) + "\n", outputs, devices.spinit(kit))
 
 
+def check_sizes(sizes):
+    """Every size entry and key that the model reads, or ModelError naming the first one missing."""
+    needed = {**{SIZE_OF.get(name, name): ("w", "l") for name in SATURATED}, **NEEDED}
+    for name, keys in needed.items():
+        entry = sizes.get(name)
+        if not isinstance(entry, dict):
+            raise ModelError(f"the sizes have no entry {name}")
+        for key in keys:
+            if key not in entry:
+                raise ModelError(f"the sizes have no {name}.{key} ({name} has {', '.join(sorted(entry)) or 'no keys'})")
+
+
 def odd_widths(sizes):
     """The saturated transistors' size entries whose fingers are not the tables' width, with their type."""
     finger = devices.WIDTH_UM / devices.FINGERS
@@ -301,7 +317,9 @@ def odd_widths(sizes):
     for name, kind in SATURATED.items():
         entry = sizes.get(SIZE_OF.get(name, name))
         if entry is None:
-            raise ModelError(f"the sizes have no {SIZE_OF.get(name, name)}")
+            raise ModelError(f"the sizes have no entry {SIZE_OF.get(name, name)}")
+        if "w" not in entry:
+            raise ModelError(f"the sizes have no {SIZE_OF.get(name, name)}.w")
         if abs(entry["w"] / entry.get("nf", 1) - finger) > 1e-9:
             found[SIZE_OF.get(name, name)] = (kind, entry)
     return found
@@ -426,6 +444,7 @@ def operating_point(sizes, tables, parts, at, iterations=200, tolerance=1e-7):
     Each branch is solved for its gate voltage at its current, and every drain voltage that a
     current depends on is iterated to a fixed point. The output sits at vcm, where the loop holds it.
     """
+    check_sizes(sizes)
     n, p = tables[NFET], tables[PFET]
     vdd = at.vdd
     reference = REFERENCE_A * at.kelvin / REFERENCE_K
@@ -522,6 +541,8 @@ class Network:
     c_c: float
     r_c: float
     mirror_pole: float
+    g_m5: float
+    mirror_ratio: float
     c_in_gate: float
     c_gd1: float
     c_b: float
@@ -573,7 +594,7 @@ class Network:
 
         out = -A v(in) + Z_out I for a current I into out. Half the first stage's differential current
         flows into each of X and Y. Y drives M6 with Cc and Rc back from out, X drives out through
-        M5 and the 1:4 mirror, whose pole is kept. With a load admittance at out, both are loaded.
+        M5 and the M7-M8 mirror, whose pole is kept. With a load admittance at out, both are loaded.
         """
         s = self.s(frequency)
         z_x, coupling = self.first_stage(frequency)
@@ -585,7 +606,7 @@ class Network:
         denominator = (out_node + y_c) * (y_node + y_c) + (self.g_m6 - y_c) * y_c
         mirror = 1 / (1 + s / self.mirror_pole)
         z_out = (y_node + y_c) / denominator
-        gain = g_m / 2 * ((self.g_m6 - y_c) / denominator + self.g_m6 * z_x * mirror * z_out)
+        gain = g_m / 2 * ((self.g_m6 - y_c) / denominator + self.g_m5 * self.mirror_ratio * z_x * mirror * z_out)
         return gain, z_out
 
     def input_admittance(self, frequency):
@@ -643,11 +664,14 @@ class Network:
 
         # Each device of both pairs sends its whole drain noise into the difference of X and Y.
         gate_node = 1 / (self.g_gate + s * (self.c_b + self.c_gate_b + self.c_gd_b))
-        # The tails' and mirrors' noise is common to X and Y, where the split tail holds it, and
-        # reaches out only through the pole of the read-out's mirror.
+        # The tails' and mirrors' noise is common to X and Y, where the split tail holds it. It
+        # reaches out through the difference of the X path and the Y path, which cancel only where
+        # M5 through the mirror matches M6, and there only below the mirror's pole. The
+        # differential gain is taken from the mean of the two paths.
         tail = sid("mpt", "mta", "mtb") + self.mirror_gain ** 2 * (sid("mp0", "mn1") + self.mn1_gain ** 2 * sid("mn0"))
         common = tail / self.g_tail ** 2
-        mirror_error = np.abs(1 - 1 / (1 + s / self.mirror_pole)) ** 2
+        x_path = self.g_m5 * self.mirror_ratio / (1 + s / self.mirror_pole)
+        mirror_error = np.abs((self.g_m6 - x_path) / ((self.g_m6 + x_path) / 2)) ** 2
         return {
             "input pair": sid("m1", "m2") / g_m ** 2,
             "boost pair": sid("mb1", "mb2") / g_m ** 2,
@@ -668,9 +692,9 @@ class Network:
 
         noise = self.noise
         mirror = np.abs(1 / (1 + s / self.mirror_pole)) ** 2
-        # M6 and M8 drive out directly, and M5 and M7 through the 1:4 mirror.
+        # M6 and M8 drive out directly, and M5 and M7 through the mirror's current ratio.
         second = (noise["m6"](frequency) + noise["m8"](frequency)
-                  + 16 * mirror * (noise["m5"](frequency) + noise["m7"](frequency)))
+                  + self.mirror_ratio ** 2 * mirror * (noise["m5"](frequency) + noise["m7"](frequency)))
         branch = four_kt * self.r_z / np.abs(1 + s * self.r_z * self.c_p) ** 2
 
         unit = referred(amplifier_input=1.0)
@@ -702,6 +726,8 @@ def network(op, parts, at):
         c_c=c["cc"] + t["m6"].cgd,
         r_c=parts.resistance["rc"],
         mirror_pole=t["m7"].gm / (t["m7"].cgg + t["m8"].cgg + t["m7"].cdb + t["m5"].cdb + t["m5"].cgd),
+        g_m5=t["m5"].gm,
+        mirror_ratio=t["m8"].gm / t["m7"].gm,
         c_in_gate=m1.cgs / 2 + (m1.cgg - m1.cgs - m1.cgd),
         c_gd1=m1.cgd,
         c_b=c["cb"],
@@ -738,8 +764,11 @@ def predict(sizes, tables, parts, at):
     op = operating_point(sizes, tables, parts, at)
     net = network(op, parts, at)
     gain = net.gain(AC_HZ)
-    mid_db, low, high = measure.band(AC_HZ, gain, what=f"model at {at.name}")
-    margin, crossover, gain_margin = measure.stability(STB_HZ, net.loop_gain(STB_HZ), what=f"model at {at.name}")
+    try:
+        mid_db, low, high = measure.band(AC_HZ, gain, what=f"model at {at.name}")
+        margin, crossover, gain_margin = measure.stability(STB_HZ, net.loop_gain(STB_HZ), what=f"model at {at.name}")
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
     spots = np.array(measure.NOISE_SPOTS_HZ)
     contributors = net.input_noise(spots)
     total = sum(contributors.values())

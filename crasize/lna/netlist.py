@@ -374,6 +374,34 @@ def segmented(text, sizes):
     return "\n".join(lines) + "\n"
 
 
+def check_entries(sizes, used, sizes_path):
+    """Every template key filled by exactly one size, and every size used, named by its entry."""
+    filling = {}
+    for device, entries in sizes.items():
+        if not entries:
+            raise SizesError(f"{sizes_path}: entry [{device}] holds no sizes")
+        for key in entries:
+            filling.setdefault(f"{device}_{key}", []).append(f"{device}.{key}")
+    for name, sources in filling.items():
+        if len(sources) > 1:
+            raise SizesError(f"{sizes_path}: {' and '.join(sources)} both fill ${{{name}}}")
+
+    wanted = {}
+    for name in sorted(used - filling.keys()):
+        wanted.setdefault(name.rpartition("_")[0], []).append(f"${{{name}}}")
+    missing = [f"[{device}] has no size for {', '.join(names)} (it has {', '.join(sorted(sizes[device]))})"
+               if device in sizes else f"no entry [{device}] for {', '.join(names)}"
+               for device, names in wanted.items()]
+    if missing:
+        raise SizesError(f"{sizes_path}: " + "; ".join(missing))
+
+    unused = {device: [key for key in entries if f"{device}_{key}" not in used] for device, entries in sizes.items()}
+    listed = [f"[{device}]" if len(keys) == len(sizes[device]) else ", ".join(f"{device}.{key}" for key in keys)
+              for device, keys in unused.items() if keys]
+    if listed:
+        raise SizesError(f"{sizes_path}: sizes no netlist line uses: {', '.join(listed)}")
+
+
 def checked(sizes_path=DESIGN / "sizes.toml", template_path=DESIGN / "lna.spice.in", kit=None):
     """The sizes file's bytes, its sizes, and the netlist, once every check has passed."""
     data, sizes = _load(sizes_path)
@@ -391,12 +419,7 @@ def checked(sizes_path=DESIGN / "sizes.toml", template_path=DESIGN / "lna.spice.
     used = {match.group("braced") for match in pattern.finditer(template_text) if match.group("braced")}
     used |= {f"{device}_segments" for device, device_sizes in sizes.items()
              if "segments" in device_sizes and f"{device}_l" in used}
-    missing = sorted(used - values.keys())
-    if missing:
-        raise SizesError(f"{sizes_path}: no size for {', '.join(missing)}")
-    unused = sorted(key for key in values.keys() - used if not key.endswith("_segment"))
-    if unused:
-        raise SizesError(f"{sizes_path}: sizes no netlist line uses: {', '.join(unused)}")
+    check_entries(sizes, used, sizes_path)
 
     # Limits before the chains are drawn out, since a huge segment count would make them slow
     check(sizes, template_text, limits(kit), sizes_path, template_path)

@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +6,7 @@ import pytest
 
 from crasize import cli
 from crasize.lna import compare, model, netlist
+from test_model import sizes_from_case
 
 CASES = Path(__file__).parent / "cases"
 
@@ -104,20 +104,6 @@ def test_a_garbled_simulation_output_fails_the_command(tmp_path, fake_ngspice, c
     code = cli.main(["compare", "lna", "--netlist", str(schematic), "--tables", str(tmp_path), "--jobs", "1"])
     assert code == 1
     assert "crasize: deck " in capsys.readouterr().err
-
-
-def sizes_from_case(case, folder):
-    """The design's sizes file with each entry of a case file in place of the design's own."""
-    text = (netlist.DESIGN / "sizes.toml").read_text()
-    for block in re.split(r"(?m)^(?=\[)", (CASES / case).read_text()):
-        header = re.match(r"\[(\w+)\]\n", block)
-        if header:
-            entry = rf"(?m)^\[{header.group(1)}\]\n(?:[^\[\n].*\n)*"
-            text, count = re.subn(entry, lambda _: block.strip() + "\n", text)
-            assert count == 1, header.group(1)
-    path = folder / "sizes.toml"
-    path.write_text(text)
-    return path
 
 
 @pytest.mark.parametrize("given", ["design", "case"])

@@ -424,7 +424,7 @@ def assert_nothing_written(folder):
 
 @pytest.mark.parametrize("arguments, message", [
     ({"kit": "nokit"}, "no kit 'nokit'"),
-    ({"device_names": ["nfet_01v8_hvt"]}, "unknown device 'nfet_01v8_hvt'"),
+    ({"device_names": ["pfet_01v8_hvt"]}, "unknown device 'pfet_01v8_hvt'"),
     ({"device_names": ["pfet_01v8_lvt"], "lengths": [0.25]}, "L = 0.25 um is outside"),
     ({"device_names": ["pfet_01v8_lvt"], "lengths": [0.349]}, "L = 0.349 um is outside"),
     ({"device_names": ["nfet_01v8_lvt"], "lengths": [0.149]}, "L = 0.149 um is outside"),

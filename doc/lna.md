@@ -38,6 +38,10 @@ The output settles through Mf whether the timer runs long or short, so the start
 
 The first stage's common-mode loop is closed inside the block, so two benches of the project's own judge it on the extracted netlist. The `cmloop` bench breaks it at the tail gates and reads its phase margin, which its own row `cm_phase_margin` holds at 55 degrees. The `cmkick` bench leaves it closed, puts 30 fC on X and on Y at once in a 0.1 ns pulse from the block's own operating point, and times with a 20 ps step how long their common mode takes to come back within 5% of the kick's largest swing. The row `cm_kick_us` holds that time to 4 ns, which is what a two-pole loop with 55 degrees takes at 157 MHz, the lowest crossover that `cmloop` reads. A loop that is slow or badly damped fails it, but between about 46 and 55 degrees only `cm_phase_margin` catches a loop, since the settling time does not fall steadily with the margin. The pulse comes from two current sources that the bench adds inside a copy of the subcircuit. An `.ic` on X and Y would hold them while the operating point is solved, which opens the amplifier's loop through X and Y.
 
+A margin is read only from a loop that starts its sweep with negative feedback. `crasize.measure` takes that to be a phase between -120 and +30 degrees at the first frequency, for the stb and cmloop benches alike, and fails a loop that starts outside it. After extraction the amplifier's loop starts at +0.9 to +16.8 degrees at 100 Hz, and the common-mode loop at -1.8 to -95.4 degrees at 1 kHz, the most lag at ff and 120 C. A loop with positive feedback starts near 180 degrees, or near +90 with a pole below the start. The window is wider than "positive and real" because the common-mode loop has a pole below 1 kHz at ff and 120 C.
+
+That pole is not understood yet. Broken at the tail gates at ff and 120 C, the common-mode loop reads T of about -1720, a phase of 180 degrees, from 1 mHz up to about 300 Hz, and about -945 with the loop broken by a voltage source in place of the probe. A break inductor of 1e9 or 1e12 H in place of 1e6 H changes nothing, so the probe is not the cause. The open loop may have a pole in the right half-plane there, in which case a margin read from 1 kHz up does not show its stability. It was seen at ff and 120 C only, in a run outside the benches, and the closed loop settles in the `cmkick` and startup benches at every point.
+
 ## Layout
 
 The layout is drawn by the Magic Tcl generator in `designs/lna/layout/` from the sizes file, with the kit's device generators for every transistor, MIM capacitor and resistor. The two pairs sit at the centre. The pfet input pair is a common-centroid array, ABBA over BAAB, with dummy fingers at the row ends, in its own n-well inside an n+ ring tied to `vdd`. The boost pair is drawn the same way inside a p+ ring tied to `vss`. Tap strips between the rows of each array keep every device within the latch-up distance of a tap. The MIM capacitors fill a row above and a row below, and the single devices stand in two rows between them and the pairs. Every pin and the probed nets `vcm`, `gb1`, `gb2`, `x`, `y` and `out` are labelled on metal 2.
@@ -106,6 +110,31 @@ The benches run under KLU except the noise decks, which ngspice refuses under it
 
 ## Run time
 
-The whole `signoff run` that gave the results above took 2 min 32 s of wall time on this machine's 8 cores, with 16 min 2 s of processor time. Most of it is the 215 simulation runs of the spec check, 3 to 6 s each with the dr transient at 26 s, and the fault runs. Restricted to 2 cores with taskset, the same run took 8 min 0 s of wall time and 15 min 36 s of processor time. The `minutes` of each bench in `signoff/lna.toml` come from these single runs.
+A bench run on the extracted netlist spends its time in three places. ngspice takes 4 to 6 s to load the kit's models and expand the 523 devices and 11,000 wire resistors of the netlist. The operating point came next. Newton's iteration fails from zero on this netlist, and ngspice falls back to gmin stepping. In runs of the noise deck by hand at the 15 points, without the kit's ngspice settings, that took 450 to 3200 iterations, 10 to 70 s a run in the default solver, which the noise bench and the startup bench's operating point must use. The rest is the transients of the startup, dr and cmkick benches.
 
-Since then the extraction with wire resistance and the own rows have made CI much longer. `.ci/run` on a clean clone of commit 243c84c, with the distribution's Python, an empty HOME and 2 cores, passed in 59 min 25 s, of which the spec check took 2697 s and the fault entries 315 s. The runs of the spec check summed, by their files' times, to 1219 s for noise (45 runs), 953 s for stb, 885 s for startup, 709 s for dr (5 runs), 534 s for ac, 410 s for op, 330 s for cmkick and 292 s for cmloop. This leaves almost no room under the 60 minutes. We ran the noise deck of that run at fs and 120 C again by hand. With its 31-point sweep and with the two spot frequencies alone, sharing one core, the two runs took 48.7 and 47.5 s. Alone on a core, the two-spot run took 17.5 s and a run of the operating point alone 16.3 s, 9.3 s of it in the default solver's factorisation. So a shorter noise sweep saves little, and the operating points without KLU are where time can be won.
+### Operating-point guesses
+
+`benches/lna/nodeset.spice` gives `.nodeset` guesses for 23 labelled nets, and every bench includes it. With them, `signoff sim signoff/lna.toml noise` found every operating point without gmin stepping, at the 15 points and the 30 mismatch samples, and its noise at 1 and 10 MHz stayed within 0.04% of the last sign-off run without them. The guesses lie between the operating points at -40 C, where convergence is hardest. The net `pb` is left free, since each value of it that converged at sf and -40 C failed at fs and -40 C, and the other way round. A run that misses the guesses falls back to gmin stepping and is only slower. Under KLU, a guess on a net that the netlist lacks stops the run, so a renamed net can't go unseen. A test runs the noise bench on the schematic netlist at ss and -40 C with and without the guesses. ngspice steps gmin only without them, and the two results agree within 1e-4.
+
+Under `uic` ngspice starts a transient from the guesses, so the startup bench also sets an `.ic` of 0 on each guessed net. An `.ic` counts only in a transient's own operating point, which `uic` skips, so the start from rest is kept and the bench's `op` still uses the guesses. Over the 15 points the start-up figure moved by at most 0.5 us (112.91 to 112.42 us at ss and -40 C) and `release_us` by under 0.01 us.
+
+### Shorter benches
+
+The noise bench runs `.noise` at 1 and 10 MHz alone, the only frequencies that its rows read. The dr bench lost its steps of 4 to 16 mV, so after the 1 mV reference its ladder starts at 20 mV and its transient lasts 24 us in place of 32 us. Its noise is swept from 0.3 to 30 MHz, the span that it integrates. The gain of a step depends a little on the steps before it, since a large swing pumps the boost-gate bias (review finding R19), so the short form was run against the long one at all five points on the same netlist. `p1db_mv` read 30.12 against 29.43 at ss, 35.66 against 35.55 at sf, and within 0.02% at tt, fs and ff, and `dr_db` moved by at most 0.2 dB. A step of 16 ns in place of 8 ns would have halved the transient again, but it read `p1db_mv` 0.4 to 3.4% low at the five points and was not taken.
+
+### Time by bench
+
+The table gives the processor time of `signoff sim signoff/lna.toml BENCH` for each bench, user and system time together, restricted with taskset to 2 cores of this machine that no other work used, on commit 3b68c45. Each figure includes one extraction with wire resistance, which `signoff run signoff/lna.toml --only drc,lvs,pex` alone took 21 s of. The earlier figures are the sums of single runs from the files' times in `.ci/run` on commit 243c84c.
+
+| Bench | Runs | Processor time (s) | Earlier (s) |
+|---|---|---|---|
+| ac | 45 | 211 | 534 |
+| noise | 45 | 128 | 1219 |
+| op | 45 | 89 | 410 |
+| stb | 45 | 338 | 953 |
+| startup | 15 | 342 | 885 |
+| dr | 5 | 265 | 709 |
+| cmloop | 15 | 83 | 292 |
+| cmkick | 15 | 175 | 330 |
+
+`.ci/run` on a clean clone of commit 3b68c45, with the distribution's Python, an empty HOME and 2 cores that no other work used, passed in 24 min 44 s. Other work ran on the machine's other cores meanwhile. The tests took 4 min 39 s, the spec check 751 s and the fault entries 149 s. On commit 243c84c it had taken 59 min 25 s, with 2697 s for the spec check and 315 s for the fault entries.

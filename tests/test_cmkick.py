@@ -276,3 +276,17 @@ def test_unset_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert cmkick.main() == 2
+
+
+def test_output_of_an_earlier_run_is_not_read(bench, fake_ngspice, capsys):
+    assert bench("cmkick_one_pole.spice") == 0
+    earlier = Path(os.environ["SIGNOFF_DIR"]) / "cmkick.txt"
+    assert earlier.is_file()
+    capsys.readouterr()
+
+    # An ngspice that writes nothing, where the earlier run's cmkick.txt would pass
+    fake_ngspice('echo "No. of Data Rows : 926"\n')
+    assert bench("cmkick_one_pole.spice") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{earlier}: no such file" in captured.err

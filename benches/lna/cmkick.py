@@ -127,6 +127,8 @@ def main():
         (folder / "cmkick.spice").write_text(add_kick(read_text(netlist)))
         (folder / "cmkick.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmkick.spice").resolve(),
                                                       nodeset=NODESET, step=STEP_S, end=END_S))
+        # An output left from an earlier run would be read if ngspice wrote none.
+        (folder / "cmkick.txt").unlink(missing_ok=True)
         ngspice(folder, "cmkick.sp", "cmkick.out")
         settled, peak = measure(folder)
     except (MeasureError, OSError) as error:

@@ -196,11 +196,7 @@ def spot_noise(frequency, density, spots=NOISE_SPOTS_HZ, what="noise"):
     Each spot must be a row of the file within a relative NOISE_SPOT_TOLERANCE, and every row must
     hold a finite, positive density.
     """
-    if np.iscomplexobj(density):
-        raise MeasureError(f"{what}: the noise density is written as complex, where it is real")
-    _finite(density, what, "the noise density", frequency)
-    if np.any(density <= 0):
-        raise MeasureError(f"{what}: the noise density is zero or negative at some frequency")
+    _noise_density(frequency, density, what)
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{what}: the frequency does not increase from row to row")
     found = []
@@ -213,25 +209,30 @@ def spot_noise(frequency, density, spots=NOISE_SPOTS_HZ, what="noise"):
     return found
 
 
-def noise(frequency, density, spots=NOISE_SPOTS_HZ, span=NOISE_BAND_HZ, what="noise"):
-    """Density at the spot frequencies (V/rtHz) and the rms integrated over span (V).
-
-    Spots and the ends of span are interpolated log-log. The power density is integrated by
-    trapezoids in linear frequency.
-    """
-    _increasing(frequency, "frequency", what)
+def _noise_density(frequency, density, what):
+    if np.iscomplexobj(density):
+        raise MeasureError(f"{what}: the noise density is written as complex, where it is real")
     _finite(density, what, "the noise density", frequency)
     if np.any(density <= 0):
         raise MeasureError(f"{what}: the noise density is zero or negative at some frequency")
+
+
+def integrated_noise(frequency, density, span=NOISE_BAND_HZ, what="noise"):
+    """The rms of the density integrated over span (V).
+
+    The ends of span are interpolated log-log. The power density is integrated by trapezoids in
+    linear frequency.
+    """
+    _increasing(frequency, "frequency", what)
+    _noise_density(frequency, density, what)
     log_density = np.log10(density)
-    at = [10 ** _at_log(frequency, log_density, spot, what) for spot in spots]
 
     start, stop = span
     ends = [10 ** _at_log(frequency, log_density, edge, what) for edge in span]
     inside = (frequency > start) & (frequency < stop)
     grid = np.concatenate([[start], frequency[inside], [stop]])
     power = np.concatenate([[ends[0]], density[inside], [ends[1]]]) ** 2
-    return at, math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))))
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))))
 
 
 # Loop gain
@@ -427,11 +428,6 @@ def measure_ac(folder):
     return {"gain_mid_db": mid_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
 
 
-def _noise_file(path):
-    vectors = read_vectors(path)
-    return noise(vectors["scale"], vector(vectors, "inoise_spectrum", path), what=str(path))
-
-
 def measure_noise(folder):
     path = folder / "noise.txt"
     vectors = read_vectors(path)
@@ -513,7 +509,9 @@ def measure_dr(folder):
     source, output = vector(run, "v(ant)", path), vector(run, "v(out)", path)
     amplitudes, gains = stepped_gains(run["scale"], source, output, what=str(path))
     p1db = compression_point(amplitudes, gains, what=str(path))
-    _, total = _noise_file(folder / "dr_noise.txt")
+    path = folder / "dr_noise.txt"
+    vectors = read_vectors(path)
+    total = integrated_noise(vectors["scale"], vector(vectors, "inoise_spectrum", path), what=str(path))
     return {"p1db_mv": p1db * 1e3, "dr_db": 20 * math.log10(p1db / math.sqrt(2) / total)}
 
 

@@ -348,8 +348,7 @@ def test_antenna_drive_with_a_zero_fails(tmp_path):
 
 def test_noise_of_a_flat_density():
     frequency = sweep(1e4, 1e8)
-    spots, total = measure.noise(frequency, np.full(len(frequency), 4e-9))
-    assert spots == pytest.approx([4e-9, 4e-9])
+    total = measure.integrated_noise(frequency, np.full(len(frequency), 4e-9))
     assert total == pytest.approx(4e-9 * math.sqrt(29.7e6), rel=1e-9)
 
 
@@ -357,15 +356,14 @@ def test_noise_of_a_flicker_density():
     # v^2 = a/f integrates to a ln(30 MHz/0.3 MHz) = a ln(100).
     frequency = sweep(1e4, 1e8)
     a = 1e-10
-    spots, total = measure.noise(frequency, np.sqrt(a / frequency))
-    assert spots == pytest.approx([math.sqrt(a / 1e6), math.sqrt(a / 1e7)], rel=1e-9)
+    total = measure.integrated_noise(frequency, np.sqrt(a / frequency))
     assert total == pytest.approx(math.sqrt(a * math.log(100)), rel=1e-3)
 
 
 def test_noise_band_outside_the_sweep_fails():
     frequency = sweep(1e6, 1e8)
     with pytest.raises(MeasureError, match="0.3 MHz is outside the sweep"):
-        measure.noise(frequency, np.full(len(frequency), 4e-9))
+        measure.integrated_noise(frequency, np.full(len(frequency), 4e-9))
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-12])
@@ -374,7 +372,7 @@ def test_zero_or_negative_noise_fails(value):
     density = np.full(len(frequency), 4e-9)
     density[100] = value
     with pytest.raises(MeasureError, match="zero or negative"):
-        measure.noise(frequency, density)
+        measure.integrated_noise(frequency, density)
 
 
 def test_noise_density_that_is_not_finite_fails():
@@ -382,7 +380,7 @@ def test_noise_density_that_is_not_finite_fails():
     density = np.full(len(frequency), 4e-9)
     density[100] = math.nan
     with pytest.raises(MeasureError, match="noise.txt: the noise density is not finite at 1e\\+06 Hz"):
-        measure.noise(frequency, density, what="noise.txt")
+        measure.integrated_noise(frequency, density, what="noise.txt")
 
 
 @pytest.mark.parametrize("index, value", [(100, 1.0e6), (100, 0.9e6)])
@@ -390,7 +388,7 @@ def test_noise_frequency_that_does_not_increase_fails(index, value):
     frequency = sweep(1e4, 1e8)
     frequency[index + 1] = value
     with pytest.raises(MeasureError, match="noise.txt: the frequency does not increase"):
-        measure.noise(frequency, np.full(len(frequency), 4e-9), what="noise.txt")
+        measure.integrated_noise(frequency, np.full(len(frequency), 4e-9), what="noise.txt")
 
 
 # Loop gain

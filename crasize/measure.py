@@ -33,6 +33,14 @@ AC_SPAN_HZ = (100, 1e9)
 STB_SPAN_HZ = (100, 1e10)
 STARTUP_END_S = 1.2e-3
 
+# The dip and cycle decks take the supply down to these fractions of its operating point, and
+# run this long.
+DIP_LOW = 0.5
+CYCLE_LOW = 0.0
+SUPPLY_TOLERANCE = 1e-3
+DIP_END_S = 1.232e-3
+CYCLE_END_S = 2.221e-3
+
 # The phase of a loop gain at the start of its sweep, from the most lag to the most lead, within
 # which the loop is taken to have negative feedback there. After extraction the LNA's loop leads
 # by up to 17 degrees at 100 Hz, and the common-mode loop lags by up to 95 degrees at 1 kHz, at ff
@@ -417,15 +425,24 @@ def compression_point(amplitudes, gains_db, drop=COMPRESSION_DB, what="compressi
 
 # Benches
 
-def measure_ac(folder):
-    path = folder / "ac.txt"
+def _antenna_band(path):
     vectors = read_vectors(path)
     antenna = complex_vector(vectors, "v(ant)", path)
     _nonzero(antenna, path, "v(ant)", vectors["scale"])
     gain = complex_vector(vectors, "v(out)", path) / antenna
     covers(vectors["scale"], AC_SPAN_HZ, path)
-    mid_db, low, high = band(vectors["scale"], gain, what=str(path))
+    return band(vectors["scale"], gain, what=str(path))
+
+
+def measure_ac(folder):
+    mid_db, low, high = _antenna_band(folder / "ac.txt")
     return {"gain_mid_db": mid_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
+
+
+def measure_tune(folder):
+    low = {run: _antenna_band(folder / f"tune_{run}.txt")[1] for run in ("nominal", "low", "high")}
+    return {"f_low_mhz": low["nominal"] / 1e6, "up_ratio": low["high"] / low["nominal"],
+            "down_ratio": low["nominal"] / low["low"]}
 
 
 def measure_noise(folder):
@@ -488,17 +505,23 @@ def measure_startup(folder):
         raise MeasureError(f"{tran_path}: v(vdd) never reaches its operating point, {at_op['v(vdd)']:g} V")
     ramp_end = time[reached[0]]
 
+    return _settle_and_release(run, at_op, ramp_end, tran_path)
+
+
+def _settle_and_release(run, at_op, start, tran_path):
+    """Settling of out, vcm and the boost gates to their operating point, and the bypass's release, from start."""
+    time = run["scale"]
     gate = vector(run, "v(xdut.gb1)", tran_path) - vector(run, "v(xdut.gb2)", tran_path)
     signals = {
         "out_settle_us": ("v(out)", vector(run, "v(out)", tran_path), at_op["v(out)"], OUT_BAND_V),
         "vcm_settle_us": ("v(xdut.vcm)", vector(run, "v(xdut.vcm)", tran_path), at_op["v(xdut.vcm)"], VCM_BAND_V),
         "gate_settle_us": ("v(xdut.gb1)-v(xdut.gb2)", gate, at_op["v(xdut.gb1)"] - at_op["v(xdut.gb2)"], GATE_BAND_V),
     }
-    figures = {name: settle_time(time, values, target, width, ramp_end, what=f"{tran_path}: {label}") * 1e6
+    figures = {name: settle_time(time, values, target, width, start, what=f"{tran_path}: {label}") * 1e6
                for name, (label, values, target, width) in signals.items()}
 
     # por high closes the bypass switches, and its fall through half the supply opens them.
-    release = release_time(time, vector(run, "v(xdut.por)", tran_path), at_op["v(vdd)"] / 2, ramp_end,
+    release = release_time(time, vector(run, "v(xdut.por)", tran_path), at_op["v(vdd)"] / 2, start,
                            what=f"{tran_path}: v(xdut.por)")
     return {"settle_us": max(figures.values()), **figures, "release_us": release * 1e6}
 
@@ -515,8 +538,55 @@ def measure_dr(folder):
     return {"p1db_mv": p1db * 1e3, "dr_db": 20 * math.log10(p1db / math.sqrt(2) / total)}
 
 
+# Supply dip and power cycle
+
+def supply_return(time, supply, nominal, low, what="v(vdd)"):
+    """Time at which the supply is back at its operating point, after falling to low times that.
+
+    The supply must fall to low times its operating point within SUPPLY_TOLERANCE of that, which
+    is how far the deck takes it, and reach its operating point again before the run ends.
+    """
+    _increasing(time, "time", what)
+    lowest = float(np.min(supply))
+    if abs(lowest - low * nominal) > SUPPLY_TOLERANCE * nominal:
+        raise MeasureError(f"{what} falls to {lowest:g} V at the lowest, "
+                           f"where its deck takes it to {low * nominal:g} V")
+    below = np.nonzero(supply < nominal * (1 - 1e-6))[0]
+    if below[-1] == len(time) - 1:
+        raise MeasureError(f"{what} is at {supply[-1]:g} V when the run ends at {time[-1] * 1e6:g} us, "
+                           f"short of its operating point, {nominal:g} V")
+    return float(time[below[-1] + 1])
+
+
+def _recovery(folder, bench, low, end):
+    """Settling and release times after the supply of the dip or cycle deck is back, and the timer's start."""
+    op_path, tran_path = folder / f"{bench}_op.txt", folder / f"{bench}_tran.txt"
+    point, run = read_vectors(op_path), read_vectors(tran_path)
+    names = ("v(vdd)", "v(out)", "v(xdut.vcm)", "v(xdut.gb1)", "v(xdut.gb2)")
+    at_op = {name: _single(point, name, op_path) for name in names}
+    time = run["scale"]
+    back = supply_return(time, vector(run, "v(vdd)", tran_path), at_op["v(vdd)"], low, what=f"{tran_path}: v(vdd)")
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"{tran_path}: the run ends at {time[-1] * 1e6:g} us, before its deck's {end * 1e6:g} us")
+
+    figures = _settle_and_release(run, at_op, back, tran_path)
+
+    # The timer runs from the lowest that its node reaches once the supply is back.
+    start = float(np.min(vector(run, "v(xdut.pc)", tran_path)[time >= back]))
+    return {**figures, "timer_start_mv": start * 1e3}
+
+
+def measure_dip(folder):
+    return _recovery(folder, "dip", DIP_LOW, DIP_END_S)
+
+
+def measure_cycle(folder):
+    return _recovery(folder, "cycle", CYCLE_LOW, CYCLE_END_S)
+
+
 BENCHES = {"ac": measure_ac, "noise": measure_noise, "op": measure_op, "stb": measure_stb,
-           "startup": measure_startup, "dr": measure_dr}
+           "startup": measure_startup, "dip": measure_dip, "cycle": measure_cycle, "dr": measure_dr,
+           "tune": measure_tune}
 
 
 def main(argv=None):

@@ -129,8 +129,8 @@ Second round of the design review
    * - R15
      - serious
      - ``vtune`` can only tune down from the rail, and at 1.15 V the feedback time constant outlasts the power-on timer.
-     - Not fixed yet.
-     - Nothing yet. The issue of the LNA's mode changes gives ``vtune`` a range and rows at both ends of it.
+     - Not fixed. Mf's overdrive at the rail was measured at the 15 points (87 mV at ss and 120 C), and a lower ``vcm``, a replica gate drive and a body tied to the source were each tried on the schematic. None gives a real overdrive at 120 C, since ``vcm`` plus Mf's threshold lies within 0.1 V of the rail and ``vcm`` can't fall at fs and 120 C without starving M1. ``doc/lna.md`` gives the figures. ``vtune`` has a stated range of 0.95 to 1.2 V with the nominal at the rail, so it tunes only down.
+     - The ``tune`` bench and the own rows ``vtune_down``, ``vtune_up``, ``vtune_gain_mid``, ``vtune_band_low``, ``vtune_band_high``, ``vtune_phase_margin`` and ``vtune_startup`` at every point. ``vtune_up``, ``vtune_band_high`` and ``vtune_startup`` fail and are pending under ``lna:spec:vtune_*``.
    * - R16
      - serious
      - A closed-loop gain 10% higher moves the upper band edge at ss and 120 C below 30 MHz.
@@ -144,10 +144,10 @@ Second round of the design review
    * - R18
      - moderate
      - Nothing resets the power-on timer after a supply dip or a short power cycle.
-     - Not fixed yet.
-     - Nothing yet. The supply-dip and power-cycle cases come with the issue of the LNA's mode changes.
+     - A supply detector inside the block holds the timer node at ``vss`` through the net ``rst`` while ``vdd`` is low or ``ibias`` is missing. The brown-out monitor will drive ``rst`` later.
+     - The ``dip`` and ``cycle`` benches and their own rows ``dip_settle_us``, ``dip_release_us``, ``dip_timer_start``, ``cycle_settle_us``, ``cycle_release_us`` and ``cycle_timer_start`` at every point, and a test in ``tests/test_dip.py`` that runs both decks on the schematic at ss and -40 C.
    * - R19
      - moderate
      - The boost-gate bias resistors rectify an overload and leave the boost currents apart for about 10 ms.
-     - Not fixed yet.
-     - Nothing yet. The overload bench comes with the issue of the LNA's mode changes.
+     - Not fixed, since the bench did not call for it. After the specified burst of 100 mV at 3 MHz for 10 us, the gain is back within 0.5 dB and ``gb1 - gb2`` within 5 mV after at most 125 us, at ss and fs, 120 C, so the bias element was kept. The rectification is real for longer bursts: after 1 ms of overload at ss and 120 C on the schematic, ``gb1 - gb2`` is still 6.1 mV off 2 ms later.
+     - The ``overload`` bench and its own row ``overload_recovery_us`` at every point. The 1 ms burst is a listed miss in ``tests/test_overload.py``.

@@ -1,15 +1,15 @@
+import functools
 import importlib.util
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from crasize.measure import MeasureError
-from test_measure_benches import LOCKED, SPICEINIT
+from test_measure_benches import printed, run_command_bench, spec_row
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "lna"
@@ -23,36 +23,14 @@ specification.loader.exec_module(cmkick)
 
 
 def row_limit_us():
-    rows = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())["spec"]
-    (row,) = [row for row in rows if row["name"] == "cm_kick_us"]
+    row = spec_row(ROOT / "signoff" / "lna.toml", "cm_kick_us")
     assert row["figure"] == "cmkick.settle_us"
     return row["max"]
 
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    """Runs the bench's main on a stand-in, with a header of the locked parameters and more."""
-
-    def run(standin, **parameters):
-        folder = tmp_path / "run"
-        folder.mkdir(exist_ok=True)
-        header = tmp_path / "header.spice"
-        header.write_text("".join(f".param {name}={value}\n" for name, value in (LOCKED | parameters).items()))
-        netlist = tmp_path / "netlist.spice"
-        if not netlist.exists():
-            netlist.write_text((CASES / standin).read_text())
-        (tmp_path / ".spiceinit").write_text(SPICEINIT)
-        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-        return cmkick.main()
-
-    return run
-
-
-def printed(text):
-    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+    return functools.partial(run_command_bench, cmkick, tmp_path, monkeypatch)
 
 
 # The kick

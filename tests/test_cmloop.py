@@ -81,8 +81,8 @@ def test_two_pole_stand_in_against_hand_margin(tmp_path, monkeypatch, capsys):
 
 
 def test_two_pole_stand_in_with_positive_feedback_fails(tmp_path, monkeypatch, capsys):
-    # X and Y driven the other way round, so that the loop gain is -100 at DC. Its margin was read
-    # as 127 degrees.
+    # X and Y driven the other way round, so that the loop gain is -100 at DC and starts the sweep
+    # at 135 degrees, on its pole at 1 MHz. Its margin was read as 127 degrees.
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2 rant=2000 lant=4e-6 cant=46e-12 cload=1e-12\n")
     text = (CASES / "cmloop_two_pole.spice").read_text()
@@ -98,7 +98,7 @@ def test_two_pole_stand_in_with_positive_feedback_fails(tmp_path, monkeypatch, c
     assert cmloop.main() == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "cmloop.txt: the loop gain starts at 179.9" in captured.err
+    assert "cmloop.txt: the loop gain starts at 134.4" in captured.err
     assert "outside the -120 to 30 degrees of negative feedback" in captured.err
 
 
@@ -131,12 +131,15 @@ def signoff_run(tmp_path, monkeypatch, fake_ngspice):
     return prepared
 
 
+START, STOP = cmloop.SPAN_HZ
+
+
 @pytest.mark.parametrize("start, stop, passes", [
-    (1e3, 1e10, True),
+    (START, STOP, True),
     # The crossover, 78.6 MHz, lies inside each of these, so only the span can refuse them.
-    (1e3, 100e6, False),
-    (1.02e3, 1e10, False),
-    (1e3, 0.98e10, False),
+    (START, 100e6, False),
+    (1.02 * START, STOP, False),
+    (START, 0.98 * STOP, False),
 ])
 def test_sweep_must_cover_the_decks_span(signoff_run, capsys, start, stop, passes):
     cmloop_output(signoff_run, start, stop)
@@ -152,7 +155,7 @@ def test_sweep_must_cover_the_decks_span(signoff_run, capsys, start, stop, passe
 def test_output_of_an_earlier_run_is_not_read(signoff_run, capsys, fake_ngspice):
     # An ngspice that writes nothing, where an earlier run left a cmloop.txt that would pass
     earlier = Path(os.environ["SIGNOFF_DIR"]) / "cmloop.txt"
-    cmloop_output(earlier, 1e3, 1e10)
+    cmloop_output(earlier, START, STOP)
     fake_ngspice('echo "No. of Data Rows : 351"\n')
     assert cmloop.main() == 1
     captured = capsys.readouterr()
@@ -161,14 +164,14 @@ def test_output_of_an_earlier_run_is_not_read(signoff_run, capsys, fake_ngspice)
 
 
 def test_garbled_output_fails(signoff_run, capsys):
-    cmloop_output(signoff_run, 1e3, 1e10)
+    cmloop_output(signoff_run, START, STOP)
     signoff_run.write_bytes(signoff_run.read_bytes()[:-200])
     assert cmloop.main() == 1
     assert "cmloop.txt" in capsys.readouterr().err
 
 
 def test_error_in_the_log_fails(signoff_run, capsys, fake_ngspice):
-    cmloop_output(signoff_run, 1e3, 1e10)
+    cmloop_output(signoff_run, START, STOP)
     fake_ngspice(f'cp "{signoff_run}" cmloop.txt\necho "Error: no such vector v(xdut.x)"\n')
     assert cmloop.main() == 1
     assert "cmloop.out" in capsys.readouterr().err
@@ -198,8 +201,8 @@ def test_netlist_that_cannot_be_read_fails(signoff_run, capsys, monkeypatch):
 
 
 def test_output_that_is_not_utf8_fails(signoff_run, capsys):
-    cmloop_output(signoff_run, 1e3, 1e10)
-    signoff_run.write_bytes(signoff_run.read_bytes().replace(b"e+03", b"e+\xf43", 1))
+    cmloop_output(signoff_run, START, STOP)
+    signoff_run.write_bytes(signoff_run.read_bytes().replace(b"e+06", b"e+\xf46", 1))
     assert cmloop.main() == 1
     error = capsys.readouterr().err
     assert "cmloop.txt: line 2 is not numbers" in error

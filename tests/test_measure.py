@@ -102,6 +102,7 @@ def test_missing_vector_fails(tmp_path):
 @pytest.mark.parametrize("bench, file", [
     ("ac", "ac.txt"), ("noise", "noise.txt"), ("op", "op.txt"),
     ("stb", "stb_voltage.txt"), ("startup", "startup_op.txt"), ("dr", "dr_tran.txt"),
+    ("tune", "tune_nominal.txt"),
 ])
 def test_every_bench_fails_without_its_files(tmp_path, capsys, bench, file):
     assert measure.main([bench, str(tmp_path)]) == 1
@@ -853,3 +854,57 @@ def test_steps_of_the_wrong_length_fail():
     source = amplitude * np.sin(2 * np.pi * 3e6 * time)
     with pytest.raises(MeasureError, match="changes inside step"):
         measure.stepped_gains(time, source, 10 * source)
+
+
+# tune
+
+def write_tune(folder, runs, per_decade=20):
+    """One ac file a run, each a first-order band from its lower edge (Hz) to 100 MHz."""
+    frequency = sweep(100, 1e9, per_decade)
+    for run, low in runs.items():
+        gain = 10 * (1j * frequency / low) / (1 + 1j * frequency / low) / (1 + 1j * frequency / 1e8)
+        write_vectors(folder / f"tune_{run}.txt", frequency, {"v(out)": gain, "v(ant)": np.ones(len(frequency), complex)})
+
+
+# The -3 dB edges below 3 MHz, solved from |H| by bisection: 50.0598, 60.0644, 80.0610, 100.036,
+# 149.847, 199.410 and 248.647 kHz for poles at 50, 60, 80, 100, 150, 200 and 250 kHz. At the
+# bench's 20 points a decade each edge reads within 0.2% of these.
+EDGES_KHZ = {50e3: 50.0598, 60e3: 60.0644, 80e3: 80.0610, 100e3: 100.036, 150e3: 149.847, 200e3: 199.410,
+             250e3: 248.647}
+
+
+@pytest.mark.parametrize("low_hz, high_hz", [(50e3, 250e3), (60e3, 200e3)])
+def test_tune_ratios_of_edges_that_move_each_way(tmp_path, low_hz, high_hz):
+    write_tune(tmp_path, {"nominal": 100e3, "low": low_hz, "high": high_hz})
+    figures = measure.measure_tune(tmp_path)
+    assert figures["f_low_mhz"] == pytest.approx(EDGES_KHZ[100e3] / 1e3, rel=3e-3)
+    assert figures["down_ratio"] == pytest.approx(EDGES_KHZ[100e3] / EDGES_KHZ[low_hz], rel=3e-3)
+    assert figures["up_ratio"] == pytest.approx(EDGES_KHZ[high_hz] / EDGES_KHZ[100e3], rel=3e-3)
+
+
+def test_tune_edges_that_move_the_wrong_way_read_below_one(tmp_path):
+    write_tune(tmp_path, {"nominal": 100e3, "low": 150e3, "high": 80e3})
+    figures = measure.measure_tune(tmp_path)
+    assert figures["down_ratio"] == pytest.approx(EDGES_KHZ[100e3] / EDGES_KHZ[150e3], rel=3e-3)
+    assert figures["up_ratio"] == pytest.approx(EDGES_KHZ[80e3] / EDGES_KHZ[100e3], rel=3e-3)
+
+
+@pytest.mark.parametrize("missing", ["nominal", "low", "high"])
+def test_tune_without_one_run_fails(tmp_path, missing):
+    write_tune(tmp_path, {run: 100e3 for run in ("nominal", "low", "high") if run != missing})
+    with pytest.raises(MeasureError, match=f"tune_{missing}.txt: no such file"):
+        measure.measure_tune(tmp_path)
+
+
+def test_tune_with_an_edge_below_the_sweep_fails(tmp_path):
+    write_tune(tmp_path, {"nominal": 100e3, "low": 50, "high": 200e3})
+    with pytest.raises(MeasureError, match=r"tune_low.txt: the gain never falls 3 dB"):
+        measure.measure_tune(tmp_path)
+
+
+def test_tune_with_a_garbled_run_fails(tmp_path):
+    write_tune(tmp_path, {"nominal": 100e3, "low": 50e3, "high": 200e3})
+    path = tmp_path / "tune_high.txt"
+    path.write_text(path.read_text().replace("e+0", "x+0", 1))
+    with pytest.raises(MeasureError, match="tune_high.txt"):
+        measure.measure_tune(tmp_path)

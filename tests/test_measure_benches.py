@@ -47,12 +47,34 @@ def ngspice(folder, text):
 NODESET_INCLUDE = ".include $ROOT/benches/lna/nodeset.spice"
 
 
+def run_command_bench(module, tmp_path, monkeypatch, standin, **parameters):
+    """Runs a command bench's main on a stand-in netlist, with a header of the locked parameters and more."""
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".param {name}={value}\n" for name, value in (LOCKED | parameters).items()))
+    netlist = tmp_path / "netlist.spice"
+    if not netlist.exists():
+        netlist.write_text((CASES / standin).read_text())
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return module.main()
+
+
+def printed(text):
+    """The figures that a command bench prints, one name = value a line."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
 def run_bench(folder, bench, standin, temp=27, **parameters):
     # The operating-point guesses and the startup's rest name nets of the block, which a stand-in
     # lacks, and KLU stops on a guess that it has no matrix element for.
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
-    deck = "\n".join(line for line in lines if line.strip().lower() != ".end" and line.strip() != NODESET_INCLUDE
-                      and not line.startswith(".ic "))
+    deck = "\n".join(line.replace("$ROOT", str(ROOT)) for line in lines
+                     if line.strip().lower() != ".end" and line.strip() != NODESET_INCLUDE and not line.startswith(".ic "))
     values = LOCKED | parameters
     ngspice(folder, "\n".join([f"* {bench} on {standin}", f".temp {temp}", f'.include "{CASES / standin}"', deck,
                                *(f".param {name}={value}" for name, value in values.items()), ".end", ""]))
@@ -183,6 +205,43 @@ def spec_row(path, name):
     rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row["name"] == name]
     assert len(rows) == 1, f"{path}: {len(rows)} rows named {name}"
     return rows[0]
+
+
+def vtune_parameters():
+    return {name: float(value) for name, value in
+            re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", (BENCHES / "vtune.spice").read_text(), re.M)}
+
+
+def test_low_end_rows_run_where_the_range_ends():
+    parameters = vtune_parameters()
+    assert set(parameters) == {"vtune", "vtune_low", "vtune_high"}
+    assert parameters["vtune_low"] < parameters["vtune"] <= parameters["vtune_high"] <= LOCKED["vdd"]
+    rows = [row for row in tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())["spec"]
+            if "vtune" in row.get("at", {})]
+    assert {row["name"] for row in rows} == {"vtune_gain_mid", "vtune_band_low", "vtune_band_high",
+                                             "vtune_phase_margin", "vtune_startup"}
+    for row in rows:
+        assert row["at"]["vtune"] == parameters["vtune_low"], row["name"]
+    for name in ("gain_mid", "band_low", "band_high", "phase_margin", "startup"):
+        locked, own = spec_row(ROOT / "signoff" / "lna.limits.toml", name), spec_row(ROOT / "signoff" / "lna.toml",
+                                                                                     f"vtune_{name}")
+        assert (own["figure"], own.get("min"), own.get("max")) == (locked["figure"], locked.get("min"),
+                                                                    locked.get("max"))
+
+
+@pytest.mark.parametrize("bench", ["ac", "noise", "op", "stb", "startup", "dr", "tune", "feedback"])
+def test_every_deck_drives_vtune_from_the_nominal(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    assert text.count(".include $ROOT/benches/lna/vtune.spice") == 1
+    assert re.search(r"^vtune vtune 0 dc \{vtune\}", text, re.M)
+
+
+@pytest.mark.parametrize("bench", ["cmloop", "cmkick"])
+def test_command_benches_let_a_row_set_vtune(bench):
+    text = (BENCHES / f"{bench}.py").read_text()
+    assert text.count(".include {vtune}") == 1
+    assert text.index(".include {vtune}") < text.index(".include {header}")
+    assert "vtune vtune 0 dc {{vtune}}" in text
 
 
 def test_release_row_takes_the_startup_limit():

@@ -10,13 +10,12 @@ before the run, and would hold them through it, which opens the amplifier's loop
 while the operating point is solved.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cmloop import NODESET, logical_lines, ngspice, read_text, subcircuit
+from cmloop import NODESET, VTUNE, logical_lines, ngspice, read_text, signoff_paths, subcircuit
 from crasize.measure import MeasureError, read_vectors, settle_time, vector
 
 SIDES = ("x", "y")
@@ -45,13 +44,14 @@ STEP_S = 20e-12
 END_S = 18.5e-9
 
 DECK = """LNA common-mode kick on X and Y
+.include {vtune}
 .include {header}
 .include {netlist}
 .include {nodeset}
 xdut vdd vss in out fb vtune ibias lna
 vvdd vdd 0 dc {{vdd}}
 vvss vss 0 dc 0
-vtune vtune 0 dc 1.2
+vtune vtune 0 dc {{vtune}}
 bref vdd ibias i=10u*(temper+273.15)/300.15
 vant ant 0 dc 0
 rant ant ant_r {{rant}} noisy=0
@@ -115,18 +115,15 @@ def measure(folder):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"cmkick: {missing.args[0]} is not set", file=sys.stderr)
+    paths = signoff_paths("cmkick")
+    if paths is None:
         return 2
+    folder, header, netlist = paths
 
     try:
         (folder / "cmkick.spice").write_text(add_kick(read_text(netlist)))
         (folder / "cmkick.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmkick.spice").resolve(),
-                                                      nodeset=NODESET, step=STEP_S, end=END_S))
+                                                      nodeset=NODESET, vtune=VTUNE, step=STEP_S, end=END_S))
         # An output left from an earlier run would be read if ngspice wrote none.
         (folder / "cmkick.txt").unlink(missing_ok=True)
         ngspice(folder, "cmkick.sp", "cmkick.out")

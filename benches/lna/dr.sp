@@ -4,7 +4,8 @@ xdut vdd vss in out fb vtune ibias lna
 * supplies and reference
 vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0
-vtune vtune 0 dc 1.2
+.include $ROOT/benches/lna/vtune.spice
+vtune vtune 0 dc {vtune}
 * A B source, since a plain source can't read temper.
 bref vdd ibias i=10u*(temper+273.15)/300.15
 

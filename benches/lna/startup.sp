@@ -9,7 +9,8 @@ vvdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd*0.05} 1u {vdd*0.1} 1.5u {vdd*0.15} 2u {vdd
 + 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7} 7.5u {vdd*0.75}
 + 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9} 9.5u {vdd*0.95} 10u {vdd*1})
 vvss vss 0 dc 0
-vtune vtune 0 dc 1.2 pwl(0 0 10u 1.2)
+.include $ROOT/benches/lna/vtune.spice
+vtune vtune 0 dc {vtune} pwl(0 0 10u {vtune})
 * The reference current stays at zero for the 100 us that the chip's reference generator may
 * take to start, then rises in 1 us. A reference present at t = 0 would hide a power-on bypass
 * that opens before the bias exists. The operating point takes the dc values.

@@ -153,6 +153,18 @@ proc regions {sizes} {
         [transistor i1p $pfet $sizes swp por pc vdd vdd] \
         [transistor i2n $nfet $sizes swn porb por vss vss] \
         [transistor i2p $pfet $sizes swp porb por vdd vdd] \
+        [transistor mdf $nfet $sizes mdf vdd vdd vddsense vss] \
+        [transistor mds $nfet $sizes mds vddsense ibias vss vss] \
+        [transistor mdt $nfet $sizes mdt vddlow vddsense vddtail vss] \
+        [transistor mdx $nfet $sizes mdx vddtail ibias vss vss] \
+        [transistor mdp $pfet $sizes mdp vddlow pb vdd vdd] \
+        [transistor mda $pfet $sizes mda vddlow ibias vdd vdd] \
+        [transistor mgp $pfet $sizes mgp vddgood vddlow vdd vdd] \
+        [transistor mgn $nfet $sizes mgn vddgood vddlow vss vss] \
+        [transistor mgk $nfet $sizes mgk vddgood ibias vss vss] \
+        [transistor mrp $pfet $sizes mrp rst vddgood vdd vdd] \
+        [transistor mrn $nfet $sizes mrn rst vddgood vss vss] \
+        [transistor mdd $nfet $sizes mdd pc rst vss vss] \
         [list [resistor rc $sizes rc ncc out]] \
         [transistor m5 $nfet $sizes m5 z x vss vss] \
         [transistor m7 $pfet $sizes m7 z z vdd vdd] \

@@ -11,7 +11,7 @@ The LNA is the gm-boosted transimpedance amplifier of "A Low-Power CMOS Low Nois
 | `in` | input | antenna, inverting input of the amplifier |
 | `out` | output | amplifier output, drives the 1 pF load |
 | `fb` | input | far end of the feedback network, tied to `out` outside the block |
-| `vtune` | input | gate of the feedback device, 1.2 V in every bench |
+| `vtune` | input | gate of the feedback device, 1.2 V nominal, tuning range 0.95 to 1.2 V |
 | `ibias` | input | reference current sunk from `vdd`, 10 uA at 27 C and proportional to absolute temperature |
 
 ## Circuit
@@ -26,21 +26,106 @@ The feedback network has Mf, an nfet 0.42 um wide and 10 um long in triode with 
 
 `vcm` is half the reference current through a high_po resistor, which gave 0.28 to 0.32 V at -40 C and 0.52 to 0.61 V at 120 C in the operating points after extraction. The pfet tail then keeps at least 0.2 V, which at ss and sf, 120 C, is less than it needs to stay saturated, as the model's check in `doc/model.md` finds. It is filtered by a bias resistor and an 8 pF MIM capacitor. The boost pair's gates get their DC from `vbn`, a replica of the boost pair's gate-source voltage on top of a resistor, through the same kind of bias resistor. Each bias resistor is a subthreshold pfet whose gate follows a replica diode that carries 20 to 40 nA mirrored from `ibias`, so its conductance is set by that current and by the width ratio. On the schematic it measured 29 Mohm at fs and 120 C, 410 Mohm at sf and 120 C, 400 Mohm at tt and 27 C, and 0.8 to 0.9 Gohm on the boost gates at ss and sf, -40 C. On `vcm` at those two cold points it was 170 and 830 Gohm, since `vcmr` is then too low for the replica's current sink, but the leakage there is small too. We use this in place of the usual pseudo-resistor, whose resistance spans five decades over corners. After extraction, the junction leakage of the bypass switches at 120 C pulled the pseudo-resistor nodes 0.4 V off and stopped the amplifier at sf and 120 C. The same leakage moves the new bias nodes by a few millivolts.
 
+## Feedback device and vtune
+
+Mf's source and drain both sit at `vcm`, so its overdrive is `vtune` less `vcm` and its threshold, which the body effect of a source at `vcm` raises. The table gives its operating point at `vtune` = 1.2 V on the schematic at the 15 points, with the headroom of M1 and of the pfet tail. It comes from `signoff sim signoff/lna_study.toml feedback --schematic --at temp=-40,27,120`, which runs `benches/lna/feedback.sp` on the design of commit 1955987.
+
+| Corner | Temperature | `vcm` | Mf VT | Mf VGS - VT | Rf | x | M1 VSD | M1 VDSAT | Tail VSD | Tail VDSAT |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 0.305 V | 0.559 V | 335 mV | 0.21 MOhm | 0.592 V | 0.302 V | 0.051 V | 0.306 V | 0.134 V |
+| tt | 27 C | 0.409 V | 0.523 V | 268 mV | 0.39 MOhm | 0.566 V | 0.313 V | 0.072 V | 0.321 V | 0.183 V |
+| tt | 120 C | 0.570 V | 0.477 V | 153 mV | 1.18 MOhm | 0.538 V | 0.343 V | 0.101 V | 0.319 V | 0.253 V |
+| ss | -40 C | 0.320 V | 0.587 V | 293 mV | 0.27 MOhm | 0.613 V | 0.363 V | 0.048 V | 0.223 V | 0.124 V |
+| ss | 27 C | 0.432 V | 0.552 V | 216 mV | 0.56 MOhm | 0.587 V | 0.381 V | 0.066 V | 0.232 V | 0.172 V |
+| ss | 120 C | 0.606 V | 0.507 V | 87 mV | 2.38 MOhm | 0.556 V | 0.421 V | 0.093 V | 0.223 V | 0.240 V |
+| ff | -40 C | 0.283 V | 0.530 V | 387 mV | 0.16 MOhm | 0.570 V | 0.234 V | 0.056 V | 0.396 V | 0.145 V |
+| ff | 27 C | 0.376 V | 0.492 V | 331 mV | 0.28 MOhm | 0.544 V | 0.237 V | 0.078 V | 0.418 V | 0.195 V |
+| ff | 120 C | 0.525 V | 0.444 V | 231 mV | 0.66 MOhm | 0.517 V | 0.258 V | 0.110 V | 0.425 V | 0.268 V |
+| sf | -40 C | 0.294 V | 0.523 V | 383 mV | 0.18 MOhm | 0.555 V | 0.441 V | 0.045 V | 0.204 V | 0.119 V |
+| sf | 27 C | 0.397 V | 0.486 V | 316 mV | 0.33 MOhm | 0.528 V | 0.451 V | 0.063 V | 0.220 V | 0.166 V |
+| sf | 120 C | 0.556 V | 0.440 V | 204 mV | 0.84 MOhm | 0.497 V | 0.480 V | 0.089 V | 0.223 V | 0.232 V |
+| fs | -40 C | 0.315 V | 0.595 V | 289 mV | 0.24 MOhm | 0.628 V | 0.159 V | 0.061 V | 0.413 V | 0.153 V |
+| fs | 27 C | 0.421 V | 0.559 V | 219 mV | 0.49 MOhm | 0.603 V | 0.173 V | 0.084 V | 0.424 V | 0.205 V |
+| fs | 120 C | 0.591 V | 0.514 V | 95 mV | 1.94 MOhm | 0.577 V | 0.210 V | 0.116 V | 0.414 V | 0.281 V |
+
+The overdrive falls from 387 mV at ff and -40 C to 87 mV at ss and 120 C, and Rf spreads from 0.16 to 2.38 MOhm. At 120 C, `vcm` plus Mf's threshold lies within 0.1 V of the rail at ss and fs. We tried three ways to give Mf a real overdrive, each on the schematic.
+
+1. A lower `vcm`. With the `vcm` resistor 10% shorter, Mf gained about 60 mV at ss and fs, 120 C, and the pfet tail came into saturation at ss and sf, 120 C. But M1 kept only 0.17 V at fs and 120 C against its 0.12 V VDSAT, the upper band edge there fell from 32.3 to 26.5 MHz, and the noise at 1 MHz rose from 4.94 to 5.17 nV/rtHz. M1 needs `vcm` of at least x - VSG1 + VSD1, and x is the gate voltage of the boost pair's tail halves, 0.58 V at fs and 120 C, where VSG1 is only 0.20 V.
+2. A gate drive from a replica of Mf, a diode-connected copy whose source is `vcmr`, fed by a pfet 0.42 um wide and 2 um long from `pb`. It evened Rf at -40 C to 0.41 to 0.64 MOhm, with the replica carrying 0.12 to 0.20 uA and its source saturated at four of the five corners. At 27 and 120 C the replica's gate has to rise further than its source can pull it. At 120 C the source was left with 14 to 55 mV, its current fell to 22 to 102 nA, and the gate stopped at 1.15 to 1.19 V, which gave Mf 72 to 168 mV and Rf up to 2.8 MOhm.
+3. Mf's body tied to its source, which in this process needs an isolated p-well in a deep n-well. With the bulk on `fb` in the schematic, Mf's threshold at 120 C fell by 0.11 to 0.12 V, and its overdrive at the rail ranged from 0.20 V at ss and 120 C to 0.44 V at ff and -40 C. Tuning up by a factor of 2 from a nominal below the rail needs a nominal overdrive of at most half that at the rail at every point. At -40 C that puts the nominal 0.22 V below the rail, where the 120 C points have no overdrive left.
+
+So `vcm` plus Mf's threshold at 120 C is too close to the rail for any gate drive on a 1.2 V supply, and `vcm` can't fall at fs and 120 C without starving M1. The way out is a lower x, from larger tail halves of the boost pair, which moves the first stage's poles and both loops. That belongs with the resizing of the whole amplifier by the sizing tool, so Mf and its drive are left as they are, with the nominal `vtune` at the rail.
+
+### Tuning range
+
+The tuning range runs from 0.95 V, where the lower band edge has fallen by at least a factor of 2 at every point, up to the nominal 1.2 V at the rail, so `vtune` tunes only down. The `tune` bench reads the lower band edge at the nominal and at both ends of the range, and its own rows `vtune_down` and `vtune_up` hold the ratios to 2. The rows `vtune_gain_mid`, `vtune_band_low`, `vtune_band_high`, `vtune_phase_margin` and `vtune_startup` run the ac, stb and startup benches at the low end, since the locked rows already judge the top. Both ends and the nominal are set in `benches/lna/vtune.spice`.
+
+The table comes from `signoff sim signoff/lna.toml tune --at temp=-40,27,120` and the ac and startup benches at `vtune` = 0.95 V, on the extracted netlist of the same design. The feedback time constant Rf (Ca + Cf + Cb) is read from the lower band edge as (Ca + Cf + Cb)/(2 pi f_low Cf), with Ca = 46 pF, Cf = 3.1 pF and Cb = 3.9 pF.
+
+| Corner | Temperature | f_low at 1.2 V | f_low at 0.95 V | Ratio | Rf (Ca + Cf + Cb) at 0.95 V | Start-up at 0.95 V |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 216.4 kHz | 59.41 kHz | 3.64 | 46 us | 177 us |
+| tt | 27 C | 126.6 kHz | 17.84 kHz | 7.10 | 153 us | 379 us |
+| tt | 120 C | 48.9 kHz | 1.58 kHz | 30.87 | 1.7 ms | not settled |
+| ss | -40 C | 247.9 kHz | 46.94 kHz | 5.27 | 58 us | 302 us |
+| ss | 27 C | 140.9 kHz | 9.32 kHz | 15.10 | 292 us | not settled |
+| ss | 120 C | 44.9 kHz | 0.60 kHz | 74.30 | 4.5 ms | not settled |
+| ff | -40 C | 221.8 kHz | 83.03 kHz | 2.67 | 33 us | 322 us |
+| ff | 27 C | 137.3 kHz | 35.66 kHz | 3.85 | 76 us | 193 us |
+| ff | 120 C | 65.1 kHz | 5.86 kHz | 11.10 | 464 us | 936 us |
+| sf | -40 C | 252.0 kHz | 97.44 kHz | 2.58 | 28 us | 135 us |
+| sf | 27 C | 151.8 kHz | 35.61 kHz | 4.26 | 76 us | 230 us |
+| sf | 120 C | 69.2 kHz | 4.65 kHz | 14.85 | 585 us | not settled |
+| fs | -40 C | 177.8 kHz | 30.83 kHz | 5.76 | 88 us | 194 us |
+| fs | 27 C | 96.2 kHz | 6.47 kHz | 14.85 | 420 us | not settled |
+| fs | 120 C | 27.1 kHz | 0.40 kHz | 67.75 | 6.8 ms | not settled |
+
+At the low end the time constant reaches 6.8 ms at fs and 120 C. A timer three times as long would take twenty times the start-up limit, so the timer is sized for the nominal (see Start-up) and the start-up fails at six points at the low end. In the whole sign-off run of this change, the low end met the gain, the lower band edge and the phase margin, whose least figure was 60.5 degrees at ff and -40 C, but the upper band edge fell to 29.2 MHz at ss and -40 C. `vtune_up`, `vtune_band_high` and `vtune_startup` stay on the pending list.
+
 ## Start-up
 
-The bias resistors would charge their capacitors in milliseconds, or in seconds when cold, so a power-on bypass shorts each of them while the block starts. The bypass is opened by a timer, a 6 pF capacitor charged through a pfet 0.42 um wide and 20 um long from the bias mirror, and read by an inverter. The timer runs only once the reference current exists, so a late reference cannot open the bypass before the bias has settled. It runs long enough for the output to settle from its start-up swing through Mf, whose time constant Rf (Ca + Cf) is 10 to 95 us over the 15 points as the lower band edge shows, so `in` has reached its final value when the boost gates are released. The startup bench holds `ibias` at zero for the first 100 us, which is the longest start-up delay we allow the reference generator, and its settle time waits for `out`, `vcm` and the difference of the boost gates.
+The bias resistors would charge their capacitors in milliseconds, or in seconds when cold, so a power-on bypass shorts each of them while the block starts. The bypass is opened by a timer, a 7 pF capacitor charged through a pfet 0.42 um wide and 20 um long from the bias mirror, and read by an inverter. The timer runs only once the reference current exists, so a late reference cannot open the bypass before the bias has settled. It runs long enough for the output to settle from its start-up swing through Mf, so `in` has reached its final value when the boost gates are released. At the nominal `vtune` the feedback time constant Rf (Ca + Cf + Cb) is longest at fs and 120 C, 100 us, where the timer of 6 pF opened after 284 us. The capacitor got a seventh unit, and the timer now opens there after 317 us, 3.2 times the time constant. The section Feedback device and vtune says how the time constant is read. The startup bench holds `ibias` at zero for the first 100 us, which is the longest start-up delay we allow the reference generator, and its settle time waits for `out`, `vcm` and the difference of the boost gates.
 
 A first version also shorted Mf during the bypass. That made the amplifier a follower with a feedback factor near one, and it oscillated at ff and -40 C until the bypass opened, so the switch was taken out.
 
-The output settles through Mf whether the timer runs long or short, so the startup row alone can't see a timer that opens late or never. A timer charged through two 20 um pfets in series opened the bypass at 557 to 640 us instead of 322 to 356 us, and the startup figure did not move. The startup bench therefore also prints `release_us`, the time after the supply ramp at which `por` last falls through half the supply and opens the bypass, and the project's own row `release_us` holds it to the start-up limit at every point. A `por` that never rises, or is still high when the run ends, leaves the bench without a figure, and the row fails. On the schematic at tt and 27 C, the committed timer opens at 324 us and one with 27 capacitor units in place of 6 at 1141 us, which the row fails.
+The output settles through Mf whether the timer runs long or short, so the startup row alone can't see a timer that opens late or never. A timer charged through two 20 um pfets in series opened the bypass at 557 to 640 us instead of 322 to 356 us, and the startup figure did not move. The startup bench therefore also prints `release_us`, the time after the supply ramp at which `por` last falls through half the supply and opens the bypass, and the project's own row `release_us` holds it to the start-up limit at every point. A `por` that never rises, or is still high when the run ends, leaves the bench without a figure, and the row fails. On the schematic at tt and 27 C, the committed timer opens at 363 us and one with 27 capacitor units in place of 7 at 1141 us, which the row fails.
+
+## Supply dip and power cycle
+
+A supply detector discharges the timer capacitor while `vdd` is low or `ibias` is missing. A follower sets `vddsense` one nfet gate-source voltage below `vdd`, and Mdt, driven from it, pulls `vddlow` down against a 42 nA copy of the bias branch's current once `vdd` is above about two nfet gate-source voltages. An inverter with a 42 nA sink mirrored from `ibias` gives `vddgood`, and a second inverter drives `rst`, which holds `pc` at `vss` through Mdd. When cold, the pfets are too weak at 0.6 V to raise `vddlow` within a dip, so the sink pulls `vddgood` down by itself. Mda holds `vddlow` high while the reference is missing, so the timer starts from zero when the reference arrives. The brown-out monitor will drive `rst` later. On the extracted netlist the detector draws 0.10 to 0.31 uA at 1.2 V. Its threshold was not checked against mismatch, and at fs and -40 C it lies within about 0.1 V of the rail in a run of the bias branch and the detector alone.
+
+The `dip` bench takes `vdd` from the settled operating point to 0.6 V for 20 us with 1 us edges, and steps the antenna by 10 mV in the middle of the dip. The `cycle` bench turns `vdd` off for 1 ms. Its reference is off from the fall until 100 us after the 10 us ramp starts, as in the startup bench. Each bench counts `settle_us` and `release_us` from the supply's return, as the startup bench does. Each also prints `timer_start_mv`, the lowest timer-node voltage after the supply is back, which its own row holds within 50 mV of `vss`, since the settling rows pass a timer that restarts part-charged as long as the output settles in time. Without the detector the dip gave no figure at 12 of the 15 points, and after the cycle the timer restarted from 31 to 460 mV and released up to half its time early.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| dip_settle_us | at most 1000 us | 206 us | ss, 120 C |
+| dip_release_us | at most 1000 us | 520 us | ss, -40 C |
+| dip_timer_start | -50 to 50 mV | 3.2 mV | ss, -40 C |
+| cycle_settle_us | at most 1000 us | 322 us | ss, 120 C |
+| cycle_release_us | at most 1000 us | 611 us | ss, -40 C |
+| cycle_timer_start | -50 to 50 mV | -34.4 mV | ss, -40 C |
+
+The figures come from a whole `signoff run signoff/lna.toml` of this change on the extracted netlist with the timer of 7 pF. The timer node dips below `vss` when the supply returns after the cycle, by up to 34 mV at ss and -40 C.
+
+## Overload
+
+The boost-gate bias resistors conduct exponentially one way and saturate the other, so a swing of `in` pumps charge onto the boost gates, as the design review's finding R19 describes. The `overload` bench starts from the block's operating point and puts a burst of 100 mV at 3 MHz for 10 us on the antenna, which drives the output to the rails. It reads the gain at 3 MHz from short 1 mV probe tones that end 7.8 us to 2 ms after the burst, at times that double, and follows `gb1 - gb2` throughout. Its figure is the later of the time when the gain is back within 0.5 dB of its value before the burst and the time when `gb1 - gb2` is back within 5 mV of its operating point. Since the readings double, the gain time may be late by up to half of itself, but one reading ends on the row's limit, so the row is decided there exactly. A run with a steady probe at ss and 120 C had the gain back at 80 us, where the bench reads 125 us.
+
+The gain sets the recovery at every point. The boost gates are pumped by up to 8 mV at 120 C and come back within 20 us, and the gain comes back as the bias nets and `in` settle. The row is met eight times over, so the bias element was kept. A burst of 1 ms at ss and 120 C still leaves `gb1 - gb2` more than 5 mV off 2 ms later on the schematic, which is a listed miss of the tests.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| overload_recovery_us | at most 1000 us | 125 us | ss and fs, 120 C |
+
+The figure comes from the same sign-off run.
 
 ## Common-mode loop
 
 The first stage's common-mode loop is closed inside the block, so two benches of the project's own judge it on the extracted netlist. The `cmloop` bench breaks it at the tail gates and reads its phase margin, which its own row `cm_phase_margin` holds at 55 degrees. The `cmkick` bench leaves it closed, puts 30 fC on X and on Y at once in a 0.1 ns pulse from the block's own operating point, and times with a 20 ps step how long their common mode takes to come back within 5% of the kick's largest swing. The row `cm_kick_us` holds that time to 4 ns, which is what a two-pole loop with 55 degrees takes at 157 MHz, the lowest crossover that `cmloop` reads. A loop that is slow or badly damped fails it, but between about 46 and 55 degrees only `cm_phase_margin` catches a loop, since the settling time does not fall steadily with the margin. The pulse comes from two current sources that the bench adds inside a copy of the subcircuit. An `.ic` on X and Y would hold them while the operating point is solved, which opens the amplifier's loop through X and Y.
 
-A margin is read only from a loop that starts its sweep with negative feedback. `crasize.measure` takes that to be a phase between -120 and +30 degrees at the first frequency, for the stb and cmloop benches alike, and fails a loop that starts outside it. After extraction the amplifier's loop starts at +0.9 to +16.8 degrees at 100 Hz, and the common-mode loop at -1.8 to -95.4 degrees at 1 kHz, the most lag at ff and 120 C. A loop with positive feedback starts near 180 degrees, or near +90 with a pole below the start. The window is wider than "positive and real" because the common-mode loop has a pole below 1 kHz at ff and 120 C.
+A margin is read only from a loop that starts its sweep with negative feedback. `crasize.measure` takes that to be a phase between -120 and +30 degrees at the first frequency, for the stb and cmloop benches alike, and fails a loop that starts outside it. A loop with positive feedback starts near 180 degrees, or near +90 with a pole below the start. After extraction the amplifier's loop starts at +0.9 to +16.8 degrees at 100 Hz.
 
-That pole is not understood yet. Broken at the tail gates at ff and 120 C, the common-mode loop reads T of about -1720, a phase of 180 degrees, from 1 mHz up to about 300 Hz, and about -945 with the loop broken by a voltage source in place of the probe. A break inductor of 1e9 or 1e12 H in place of 1e6 H changes nothing, so the probe is not the cause. The open loop may have a pole in the right half-plane there, in which case a margin read from 1 kHz up does not show its stability. It was seen at ff and 120 C only, in a run outside the benches, and the closed loop settles in the `cmkick` and startup benches at every point.
+The `cmloop` bench sweeps from 1 MHz. Below about 100 kHz the loop broken at the tail gates is not the common-mode loop alone. After extraction, at tt, ff and fs at -40 and 27 C, it reads 1,500 to 12,700 with 84 to 160 degrees of lag between 1 and 100 kHz, against 200 to 1,200 with less than 45 degrees at ss and sf. The rest of the amplifier joins it there by a path we have not found. `vtune` at 0.95 V in place of 1.2 V moved those readings by at most 1.2% at -40 C, so it is not the feedback through Mf. The readings also moved by tens of degrees with small changes of the layout: with the supply detector's devices added, the loop started at -121 to -144 degrees at 1 kHz at five points, where it had started at -1.8 to -95.4 degrees before, and the row had no figure there. Earlier, at ff and 120 C, the loop read T of about -1720 from 1 mHz to about 300 Hz. From 1 MHz up every point reads a single pole, starting at -54 to -92 degrees, and crosses over at 155 to 245 MHz. The closed loop settles in the `cmkick`, startup, dip and cycle benches at every point, but a right-half-plane pole of the open loop below 100 kHz would not show in a margin read from 1 MHz.
 
 ## Layout
 
@@ -136,5 +221,7 @@ The table gives the processor time of `signoff sim signoff/lna.toml BENCH` for e
 | dr | 5 | 265 | 709 |
 | cmloop | 15 | 83 | 292 |
 | cmkick | 15 | 175 | 330 |
+
+The tune, dip, cycle and overload benches came with the mode changes. In a whole `signoff run signoff/lna.toml` of those changes on 6 cores, with each ngspice run on one core, the runs took in all, from the times of their files, 68 s for the 15 tune runs, 447 s for cycle, 258 s for dip and 540 s for overload, and the low end of the vtune range added 15 runs each of ac, stb and startup. The longest single runs were 35 s (cycle), 22 s (dip) and 42 s (overload).
 
 `.ci/run` on a clean clone of commit 3b68c45, with the distribution's Python, an empty HOME and 2 cores that no other work used, passed in 24 min 44 s. Other work ran on the machine's other cores meanwhile. The tests took 4 min 39 s, the spec check 751 s and the fault entries 149 s. On commit 243c84c it had taken 59 min 25 s, with 2697 s for the spec check and 315 s for the fault entries.

@@ -222,6 +222,6 @@ The table gives the processor time of `signoff sim signoff/lna.toml BENCH` for e
 | cmloop | 15 | 83 | 292 |
 | cmkick | 15 | 175 | 330 |
 
-The tune, dip, cycle and overload benches came with the mode changes. In a whole `signoff run signoff/lna.toml` of those changes on 6 cores, with each ngspice run on one core, the runs took in all, from the times of their files, 68 s for the 15 tune runs, 447 s for cycle, 258 s for dip and 540 s for overload, and the low end of the vtune range added 15 runs each of ac, stb and startup. The longest single runs were 35 s (cycle), 22 s (dip) and 42 s (overload).
+The tune, dip, cycle and overload benches came with the mode changes. In a whole `signoff run signoff/lna.toml` of those changes on 6 cores, with each ngspice run on one core, the runs took in all, from the times of their files, 68 s for the 15 tune runs, 447 s for cycle, 258 s for dip and 540 s for overload, and the low end of the vtune range added 15 runs each of ac, stb and startup. The longest single runs were 35 s (cycle), 22 s (dip) and 42 s (overload). `.ci/run` on a clean clone of commit a2434cb, with an empty HOME and 2 cores, passed in 46 min 38 s, with 5 min 11 s for the tests, 2044 s for the spec check and 187 s for the fault entries. That leaves about 13 minutes of the hour for the brown-out monitor, whose sign-off the architecture budgets at 12.
 
 `.ci/run` on a clean clone of commit 3b68c45, with the distribution's Python, an empty HOME and 2 cores that no other work used, passed in 24 min 44 s. Other work ran on the machine's other cores meanwhile. The tests took 4 min 39 s, the spec check 751 s and the fault entries 149 s. On commit 243c84c it had taken 59 min 25 s, with 2697 s for the spec check and 315 s for the fault entries.

@@ -43,8 +43,8 @@ CYCLE_END_S = 2.221e-3
 
 # The phase of a loop gain at the start of its sweep, from the most lag to the most lead, within
 # which the loop is taken to have negative feedback there. After extraction the LNA's loop leads
-# by up to 17 degrees at 100 Hz, and the common-mode loop lags by up to 95 degrees at 1 kHz, at ff
-# and 120 C. A loop with positive feedback starts near 180 degrees, or near 90 with one pole below
+# by up to 17 degrees at 100 Hz, and the common-mode loop lags by up to 92 degrees at 1 MHz, at ff
+# and 27 C. A loop with positive feedback starts near 180 degrees, or near 90 with one pole below
 # the start, and no margin can be read from it.
 LOOP_START_DEG = (-120.0, 30.0)
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from crasize.measure import MeasureError
-from test_measure_benches import printed, run_command_bench, spec_row
+from test_measure_benches import own_row_max, printed, run_command_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "lna"
@@ -22,10 +22,7 @@ cmkick = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(cmkick)
 
 
-def row_limit_us():
-    row = spec_row(ROOT / "signoff" / "lna.toml", "cm_kick_us")
-    assert row["figure"] == "cmkick.settle_us"
-    return row["max"]
+LIMIT_US = own_row_max("cm_kick_us", "cmkick.settle_us")
 
 
 @pytest.fixture
@@ -90,7 +87,7 @@ def test_two_pole_stand_ins_against_the_row(bench, capsys, case, cside, ctail, e
     assert bench("cmkick_two_pole.spice", cside=cside, ctail=ctail) == 0
     figure = printed(capsys.readouterr().out)["settle_us"]
     assert figure == pytest.approx(expected_ns * 1e-3, rel=1e-3), case
-    assert (figure <= row_limit_us()) == passes, case
+    assert (figure <= LIMIT_US) == passes, case
 
 
 # The figure from the run's output

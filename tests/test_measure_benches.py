@@ -207,6 +207,13 @@ def spec_row(path, name):
     return rows[0]
 
 
+def own_row_max(name, figure):
+    """The limit of an own row of signoff/lna.toml, which must judge figure."""
+    row = spec_row(ROOT / "signoff" / "lna.toml", name)
+    assert row["figure"] == figure
+    return row["max"]
+
+
 def vtune_parameters():
     return {name: float(value) for name, value in
             re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", (BENCHES / "vtune.spice").read_text(), re.M)}
@@ -236,12 +243,18 @@ def test_every_deck_drives_vtune_from_the_nominal(bench):
     assert re.search(r"^vtune vtune 0 dc \{vtune\}", text, re.M)
 
 
-@pytest.mark.parametrize("bench", ["cmloop", "cmkick"])
-def test_command_benches_let_a_row_set_vtune(bench):
-    text = (BENCHES / f"{bench}.py").read_text()
-    assert text.count(".include {vtune}") == 1
-    assert text.index(".include {vtune}") < text.index(".include {header}")
-    assert "vtune vtune 0 dc {{vtune}}" in text
+def test_command_benches_let_a_row_set_vtune():
+    sys.path.insert(0, str(BENCHES))
+    import cmloop
+
+    lines = cmloop.deck_start("title", "header.spice", "netlist.spice").splitlines()
+    assert lines.index(f".include {cmloop.VTUNE}") < lines.index(".include header.spice")
+    assert "vtune vtune 0 dc {vtune}" in lines
+    # cmloop.py defines the start and calls it, and the others call it and drive vtune nowhere else.
+    for bench, count in (("cmloop", 2), ("cmkick", 1), ("overload", 1)):
+        text = (BENCHES / f"{bench}.py").read_text()
+        assert text.count("deck_start(") == count, bench
+        assert text.count("vtune vtune 0 dc") == (bench == "cmloop"), bench
 
 
 def test_release_row_takes_the_startup_limit():

@@ -9,7 +9,7 @@ import pytest
 
 from crasize.lna import compare, model, netlist
 from crasize.measure import MeasureError
-from test_measure_benches import SPICEINIT, printed, run_command_bench, spec_row
+from test_measure_benches import SPICEINIT, own_row_max, printed, run_command_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "lna"
@@ -17,6 +17,8 @@ CASES = Path(__file__).parent / "cases"
 
 # The bench imports cmloop from its own folder, as it does when signoff runs it as a script.
 sys.path.insert(0, str(BENCHES))
+from cmloop import VTUNE  # noqa: E402
+
 specification = importlib.util.spec_from_file_location("overload", BENCHES / "overload.py")
 overload = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(overload)
@@ -25,10 +27,7 @@ READS = overload.READ_ENDS_S
 PERIOD = overload.PERIOD_S
 
 
-def row_limit_us():
-    row = spec_row(ROOT / "signoff" / "lna.toml", "overload_recovery_us")
-    assert row["figure"] == "overload.recovery_us"
-    return row["max"]
+LIMIT_US = own_row_max("overload_recovery_us", "overload.recovery_us")
 
 
 @pytest.fixture
@@ -39,7 +38,7 @@ def bench(tmp_path, monkeypatch):
 # The deck
 
 def test_a_reading_ends_on_the_row_limit_and_the_last_at_twice_it():
-    limit = row_limit_us() * 1e-6
+    limit = LIMIT_US * 1e-6
     assert min(abs(end - limit) for end in READS) < 1e-12
     assert READS[-1] == pytest.approx(2 * limit)
     assert all(later == pytest.approx(2 * earlier) for earlier, later in zip(READS, READS[1:]))
@@ -74,7 +73,7 @@ def test_burst_lasts_its_cycles_and_stops():
 def test_vtune_of_the_header_counts():
     # ngspice takes the last .param of a name, and signoff writes a row's vtune into the header.
     lines = overload.deck(Path("header.spice"), Path("netlist.spice")).splitlines()
-    assert lines.index(f".include {overload.VTUNE}") < lines.index(".include header.spice")
+    assert lines.index(f".include {VTUNE}") < lines.index(".include header.spice")
     assert "vtune vtune 0 dc {vtune}" in lines
 
 
@@ -282,7 +281,7 @@ def test_rectifying_bias_fails_the_row_where_a_resistor_passes(bench, capsys, re
     assert bench("overload_standin.spice", rectify=rectify, ut=0.014, i0=25e-12) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["recovery_us"] == pytest.approx(expected_us, rel=2e-3)
-    assert (figures["recovery_us"] <= row_limit_us()) == (rectify == 0)
+    assert (figures["recovery_us"] <= LIMIT_US) == (rectify == 0)
 
 
 def test_stand_in_that_never_recovers_leaves_no_figure(bench, capsys):
@@ -366,4 +365,4 @@ def test_long_burst_on_the_schematic_at_ss_and_120c(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(overload, "END_S", overload.BURST_AT_S + cycles * PERIOD + READS[-1] + 1e-6)
 
     assert overload.main() == 0, capsys.readouterr().err
-    assert printed(capsys.readouterr().out)["recovery_us"] <= row_limit_us()
+    assert printed(capsys.readouterr().out)["recovery_us"] <= LIMIT_US

@@ -15,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cmloop import NODESET, VTUNE, logical_lines, ngspice, read_text, signoff_paths, subcircuit
-from crasize.measure import MeasureError, read_vectors, settle_time, vector
+from cmloop import ANTENNA, deck_start, logical_lines, ngspice, read_text, signoff_paths, subcircuit, transient
+from crasize.measure import MeasureError, settle_time, vector
 
 SIDES = ("x", "y")
 
@@ -43,23 +43,7 @@ LEAST_KICK_V = 1e-3
 STEP_S = 20e-12
 END_S = 18.5e-9
 
-DECK = """LNA common-mode kick on X and Y
-.include {vtune}
-.include {header}
-.include {netlist}
-.include {nodeset}
-xdut vdd vss in out fb vtune ibias lna
-vvdd vdd 0 dc {{vdd}}
-vvss vss 0 dc 0
-vtune vtune 0 dc {{vtune}}
-bref vdd ibias i=10u*(temper+273.15)/300.15
-vant ant 0 dc 0
-rant ant ant_r {{rant}} noisy=0
-lant ant_r ant_l {{lant}}
-cant ant_l in {{cant}}
-cload out 0 {{cload}}
-vfb fb out dc 0
-.control
+CONTROL = """.control
 set num_threads=1
 option klu noinit
 set wr_vecnames
@@ -92,12 +76,8 @@ def add_kick(netlist, cell="lna"):
 def measure(folder):
     """Time (s) after the kick from which the common mode of X and Y stays in its band, and its peak (V)."""
     data = folder / "cmkick.txt"
-    vectors = read_vectors(data)
+    vectors = transient(data, END_S, "ns", 1e-9)
     time = vectors["scale"]
-    if time[0] != 0:
-        raise MeasureError(f"{data}: the run starts at {time[0] * 1e9:g} ns, not at its operating point")
-    if time[-1] < END_S * (1 - 1e-9):
-        raise MeasureError(f"{data}: the run ends at {time[-1] * 1e9:g} ns, before its deck's {END_S * 1e9:g} ns")
     common = (vector(vectors, "v(xdut.x)", data) + vector(vectors, "v(xdut.y)", data)) / 2
     offset = common - common[0]
 
@@ -122,8 +102,9 @@ def main():
 
     try:
         (folder / "cmkick.spice").write_text(add_kick(read_text(netlist)))
-        (folder / "cmkick.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmkick.spice").resolve(),
-                                                      nodeset=NODESET, vtune=VTUNE, step=STEP_S, end=END_S))
+        (folder / "cmkick.sp").write_text(
+            deck_start("LNA common-mode kick on X and Y", header.resolve(), (folder / "cmkick.spice").resolve())
+            + "vant ant 0 dc 0\n" + ANTENNA + CONTROL.format(step=STEP_S, end=END_S))
         # An output left from an earlier run would be read if ngspice wrote none.
         (folder / "cmkick.txt").unlink(missing_ok=True)
         ngspice(folder, "cmkick.sp", "cmkick.out")

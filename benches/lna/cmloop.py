@@ -39,6 +39,21 @@ def read_text(path):
         raise MeasureError(f"{path}: {error.strerror or error}") from None
 
 
+def transient(data, end, unit, scale):
+    """The vectors of a transient's output, which must run from its operating point at 0 to end (s).
+
+    Times in messages are in unit, scale of them to the second.
+    """
+    vectors = read_vectors(data)
+    time = vectors["scale"]
+    if time[0] != 0:
+        raise MeasureError(f"{data}: the run starts at {time[0] / scale:g} {unit}, not at its operating point")
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"{data}: the run ends at {time[-1] / scale:g} {unit}, "
+                           f"before its deck's {end / scale:g} {unit}")
+    return vectors
+
+
 def logical_lines(text):
     lines = []
     for line in text.splitlines():
@@ -93,23 +108,30 @@ def break_loop(netlist, cell="lna"):
 
 # The vtune file comes before the header, so that a vtune that signoff writes into the header for
 # a row's at is the one that counts.
-DECK = """LNA common-mode loop, broken at the tail gates
-.include {vtune}
+def deck_start(title, header, netlist, ports=""):
+    """The start of each command bench's deck: the title, the includes, the block, its supplies and reference."""
+    return f"""{title}
+.include {VTUNE}
 .include {header}
 .include {netlist}
-.include {nodeset}
-xdut vdd vss in out fb vtune ibias {port} lna
+.include {NODESET}
+xdut vdd vss in out fb vtune ibias{ports} lna
 vvdd vdd 0 dc {{vdd}}
 vvss vss 0 dc 0
 vtune vtune 0 dc {{vtune}}
 bref vdd ibias i=10u*(temper+273.15)/300.15
-vant ant 0 dc 0
-rant ant ant_r {{rant}} noisy=0
-lant ant_r ant_l {{lant}}
-cant ant_l in {{cant}}
-cload out 0 {{cload}}
+"""
+
+
+# The antenna from the node ant on, the load, and fb tied to out
+ANTENNA = """rant ant ant_r {rant} noisy=0
+lant ant_r ant_l {lant}
+cant ant_l in {cant}
+cload out 0 {cload}
 vfb fb out dc 0
-vinject {port} 0 dc 0 ac 1
+"""
+
+CONTROL = """vinject {port} 0 dc 0 ac 1
 .control
 set num_threads=1
 option klu
@@ -165,9 +187,10 @@ def main():
     try:
         broken = break_loop(read_text(netlist))
         (folder / "cmloop.spice").write_text(broken)
-        (folder / "cmloop.sp").write_text(DECK.format(header=header.resolve(), netlist=(folder / "cmloop.spice").resolve(),
-                                                      nodeset=NODESET, vtune=VTUNE, port=BREAK_PORT, start=SPAN_HZ[0],
-                                                      stop=SPAN_HZ[1]))
+        (folder / "cmloop.sp").write_text(
+            deck_start("LNA common-mode loop, broken at the tail gates", header.resolve(),
+                       (folder / "cmloop.spice").resolve(), f" {BREAK_PORT}")
+            + "vant ant 0 dc 0\n" + ANTENNA + CONTROL.format(port=BREAK_PORT, start=SPAN_HZ[0], stop=SPAN_HZ[1]))
         # An output left from an earlier run would be read if ngspice wrote none.
         (folder / "cmloop.txt").unlink(missing_ok=True)
         ngspice(folder, "cmloop.sp", "cmloop.out")

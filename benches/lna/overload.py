@@ -16,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cmloop import NODESET, VTUNE, ngspice, read_text, signoff_paths
-from crasize.measure import MeasureError, fundamental, read_vectors, settle_time, vector
+from cmloop import ANTENNA, deck_start, ngspice, read_text, signoff_paths, transient
+from crasize.measure import MeasureError, fundamental, settle_time, vector
 
 FREQUENCY_HZ = 3e6
 PERIOD_S = 1 / FREQUENCY_HZ
@@ -64,29 +64,14 @@ GATE_BAND_V = 5e-3
 # The burst must take the output to within a tenth of the supply of each rail.
 RAIL_FRACTION = 0.1
 
-# The vtune file comes before the header, so that a vtune of the row's at, which signoff writes
-# into the header, is the one that counts.
-DECK = """LNA recovery from an overload at the antenna
-.include {vtune}
-.include {header}
-.include {netlist}
-.include {nodeset}
-xdut vdd vss in out fb vtune ibias lna
-vvdd vdd 0 dc {{vdd}}
-vvss vss 0 dc 0
-vtune vtune 0 dc {{vtune}}
-bref vdd ibias i=10u*(temper+273.15)/300.15
-vburst ant burst_end sin(0 {burst:g} {frequency:g} {burst_at:.12g})
+SOURCES = """vburst ant burst_end sin(0 {burst:g} {frequency:g} {burst_at:.12g})
 vburst_end burst_end probe sin(0 {burst_negative:g} {frequency:g} {burst_end:.12g})
 vprobe probe 0 dc 0 pwl(
 {corners}
 + )
-rant ant ant_r {{rant}} noisy=0
-lant ant_r ant_l {{lant}}
-cant ant_l in {{cant}}
-cload out 0 {{cload}}
-vfb fb out dc 0
-.control
+"""
+
+CONTROL = """.control
 set num_threads=1
 option klu
 set wr_vecnames
@@ -125,9 +110,10 @@ def antenna_corners():
 
 def deck(header, netlist):
     corners = "\n".join(f"+ {time:.12g} {value:.6g}" for time, value in antenna_corners())
-    return DECK.format(vtune=VTUNE, header=header, netlist=netlist, nodeset=NODESET, corners=corners,
-                       burst=BURST_V, burst_negative=-BURST_V, frequency=FREQUENCY_HZ, burst_at=BURST_AT_S,
-                       burst_end=BURST_END_S, step=PERIOD_S / PROBE_CORNERS, end=END_S, longest=LONGEST_STEP_S)
+    sources = SOURCES.format(corners=corners, burst=BURST_V, burst_negative=-BURST_V, frequency=FREQUENCY_HZ,
+                             burst_at=BURST_AT_S, burst_end=BURST_END_S)
+    control = CONTROL.format(step=PERIOD_S / PROBE_CORNERS, end=END_S, longest=LONGEST_STEP_S)
+    return deck_start("LNA recovery from an overload at the antenna", header, netlist) + sources + ANTENNA + control
 
 
 def gain_db(time, drive, output, read_end, what):
@@ -144,12 +130,8 @@ def gain_db(time, drive, output, read_end, what):
 def measure(folder):
     """Recovery times (s) after the burst, and what the run read on the way."""
     data = folder / "overload.txt"
-    vectors = read_vectors(data)
+    vectors = transient(data, END_S, "us", 1e-6)
     time = vectors["scale"]
-    if time[0] != 0:
-        raise MeasureError(f"{data}: the run starts at {time[0] * 1e6:g} us, not at its operating point")
-    if time[-1] < END_S * (1 - 1e-9):
-        raise MeasureError(f"{data}: the run ends at {time[-1] * 1e6:g} us, before its deck's {END_S * 1e6:g} us")
     drive, output = vector(vectors, "v(ant)", data), vector(vectors, "v(out)", data)
     supply = vector(vectors, "v(vdd)", data)[0]
 

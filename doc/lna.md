@@ -121,7 +121,7 @@ The figure comes from the same sign-off run.
 
 ## Common-mode loop
 
-The first stage's common-mode loop is closed inside the block, so two benches of the project's own judge it on the extracted netlist. The `cmloop` bench breaks it at the tail gates and reads its phase margin, which its own row `cm_phase_margin` holds at 55 degrees. The `cmkick` bench leaves it closed, puts 30 fC on X and on Y at once in a 0.1 ns pulse from the block's own operating point, and times with a 20 ps step how long their common mode takes to come back within 5% of the kick's largest swing. The row `cm_kick_us` holds that time to 4 ns, which is what a two-pole loop with 55 degrees takes at 157 MHz, the lowest crossover that `cmloop` reads. A loop that is slow or badly damped fails it, but between about 46 and 55 degrees only `cm_phase_margin` catches a loop, since the settling time does not fall steadily with the margin. The pulse comes from two current sources that the bench adds inside a copy of the subcircuit. An `.ic` on X and Y would hold them while the operating point is solved, which opens the amplifier's loop through X and Y.
+The first stage's common-mode loop is closed inside the block, so two benches of the project's own judge it on the extracted netlist. The `cmloop` bench breaks it at the tail gates and reads its phase margin, which its own row `cm_phase_margin` holds at 55 degrees. The `cmkick` bench leaves it closed, puts 30 fC on X and on Y at once in a 0.1 ns pulse from the block's own operating point, and times with a 20 ps step how long their common mode takes to come back within 5% of the kick's largest swing. The row `cm_kick_us` holds that time to 4 ns, which is what a two-pole loop with 55 degrees takes at 157 MHz, the lowest crossover that `cmloop` read when the row was set. It reads 156 MHz since the supply detector was added, which gives the same 4.1 ns. A loop that is slow or badly damped fails it, but between about 46 and 55 degrees only `cm_phase_margin` catches a loop, since the settling time does not fall steadily with the margin. The pulse comes from two current sources that the bench adds inside a copy of the subcircuit. An `.ic` on X and Y would hold them while the operating point is solved, which opens the amplifier's loop through X and Y.
 
 A margin is read only from a loop that starts its sweep with negative feedback. `crasize.measure` takes that to be a phase between -120 and +30 degrees at the first frequency, for the stb and cmloop benches alike, and fails a loop that starts outside it. A loop with positive feedback starts near 180 degrees, or near +90 with a pole below the start. After extraction the amplifier's loop starts at +0.9 to +16.8 degrees at 100 Hz.
 

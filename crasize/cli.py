@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from crasize import devices, spice
-from crasize.lna import compare, model, netlist, noise
+from crasize.lna import compare, model, netlist, noise, refine, sizing
 
 
 class OutputError(ValueError):
@@ -63,6 +63,27 @@ def main(argv=None):
     noise_parser.add_argument("--schematic", default="build/lna/lna.spice")
     noise_parser.add_argument("--json", help="write the figures here as JSON")
 
+    refine_parser = commands.add_parser("refine", help="refine a block's sizes by batch ngspice on its schematic")
+    refine_parser.add_argument("block", choices=["lna"])
+    refine_parser.add_argument("--optimizer", choices=refine.OPTIMIZERS, default="nelder-mead")
+    refine_parser.add_argument("--evaluations", type=int, default=200, help="candidates evaluated, the start included")
+    refine_parser.add_argument("--seed", type=int, default=1)
+    refine_parser.add_argument("--batch", type=int, default=4, help="candidates a batch under TPE and CMA-ES")
+    refine_parser.add_argument("--start", default=str(netlist.DESIGN / "sizes.toml"))
+    refine_parser.add_argument("--points", default=str(refine.POINTS))
+    refine_parser.add_argument("--out", default="build/refine/lna/sizes.toml")
+    refine_parser.add_argument("--log", default="build/refine/lna/evaluations.csv")
+    refine_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
+    refine_parser.add_argument("--points-from", metavar="REPORT",
+                               help="rewrite the points file from a sign-off's report.json and the start's "
+                                    "schematic, and stop")
+
+    size_parser = commands.add_parser("size", help="size a block from its specification and the gm/ID tables")
+    size_parser.add_argument("block", choices=["lna"])
+    size_parser.add_argument("--tables", default="build/tables")
+    size_parser.add_argument("--out", default="build/size/lna/sizes.toml")
+    size_parser.add_argument("--jobs", type=int, help="ngspice workers; default one a core")
+
     arguments = parser.parse_args(argv)
 
     try:
@@ -84,8 +105,13 @@ def main(argv=None):
             return compare_lna(arguments, argv)
         elif arguments.command == "noise":
             noise_lna(arguments)
+        elif arguments.command == "refine":
+            refine_lna(arguments, argv)
+        elif arguments.command == "size":
+            return size_lna(arguments, argv)
     except (netlist.SizesError, devices.TableError, spice.SpiceError, model.ModelError,
-            compare.CompareError, noise.NoiseError, OutputError, OSError) as error:
+            compare.CompareError, noise.NoiseError, refine.RefineError, sizing.SizingError, OutputError,
+            OSError) as error:
         print(f"crasize: {error}", file=sys.stderr)
         return 1
     return 0
@@ -164,6 +190,44 @@ def noise_lna(arguments):
         path = Path(arguments.json)
         path.write_text(json.dumps(noise.figures(result), indent=2) + "\n")
         print(f"wrote {path}")
+
+
+def refine_lna(arguments, argv):
+    words = " ".join(["crasize"] + list(argv if argv is not None else sys.argv[1:]))
+    if arguments.points_from:
+        plan = refine.rewrite_points(arguments.points_from, arguments.start, arguments.points, words,
+                                     jobs=arguments.jobs, work=Path(arguments.out).parent / "points")
+        print(refine.plan_report(plan))
+        print(f"wrote {arguments.points}")
+        return
+    for path in (arguments.out, arguments.log):
+        if Path(path).parts[:1] == ("build",):
+            Path(path).parent.mkdir(parents=True, exist_ok=True)
+        writable(path)
+    from tqdm import tqdm
+
+    problem = refine.problem(arguments.start, arguments.points)
+    with tqdm(total=arguments.evaluations, unit="evaluation", desc="refine", file=sys.stderr) as bar:
+        def progress(evaluation, best, batch):
+            bar.set_postfix_str(f"batch {batch}, best {best.score.value:+.4f} ({best.score.least})")
+            bar.update()
+
+        search = refine.refine(problem, arguments.optimizer, arguments.evaluations, arguments.seed,
+                               Path(arguments.out).parent, arguments.log, arguments.jobs, arguments.batch, progress)
+    print(refine.report(search))
+    path = Path(arguments.out)
+    path.write_text(refine.sizes_text(search, words))
+    print(f"wrote {path} and {arguments.log}")
+
+
+def size_lna(arguments, argv):
+    words = " ".join(["crasize"] + list(argv if argv is not None else sys.argv[1:]))
+    landed = netlist.DESIGN / "sizes.toml"
+    result = sizing.size(arguments.tables, landed, jobs=arguments.jobs)
+    out = sizing.write(result, landed, arguments.out, words)
+    predictions, failures = sizing.predict(result.sizes, arguments.tables, jobs=arguments.jobs)
+    print(sizing.report(result, predictions, failures, model.limits(), arguments.tables, out))
+    return 1 if failures else 0
 
 
 def build_tables(arguments):

@@ -75,11 +75,14 @@ def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
-def each(decks, jobs=None, work=Path("build/spice")):
+def each(decks, jobs=None, work=Path("build/spice"), after=None, keep_going=False):
     """Runs every deck and yields (deck, {file: data}) as each finishes.
 
-    Each data is a 2-D NumPy array of the file's rows. The first failure stops the batch: decks
-    not yet started are dropped, the runs under way are let finish, and the failure is raised.
+    Each data is a 2-D NumPy array of the file's rows. With after, the worker calls
+    after(deck, folder, outputs) once the run is read, while the run's files are still in its
+    folder, and its value is yielded in place of the outputs. The first failure stops the batch:
+    decks not yet started are dropped, the runs under way are let finish, and the failure is
+    raised. With keep_going every deck runs, and a failure is yielded as the deck's result.
     """
     decks = list(decks)
     names = [deck.name for deck in decks]
@@ -103,9 +106,10 @@ def each(decks, jobs=None, work=Path("build/spice")):
     def one(deck):
         folder = folders.get()
         try:
-            finished.put((deck, _run_in(program, deck, folder), None))
+            outputs = _run_in(program, deck, folder)
+            finished.put((deck, outputs if after is None else after(deck, folder, outputs), None))
         except Exception as error:
-            finished.put((deck, None, error))
+            finished.put((deck, error, None) if keep_going else (deck, None, error))
         finally:
             folders.put(folder)
 

@@ -124,8 +124,8 @@ Second round of the design review
    * - R14
      - serious
      - Every bench feeds ``ibias`` from an exact PTAT source, and the upper band edge and the supply current hold only for a reference between 0.04% low and 0.8% high.
-     - Not fixed yet. After the layout changes for resistance extraction and the trim of Rc, the upper band edge has 6.7% of margin at ss and 120 C, but the supply current is still 397.9 uA at fs and 120 C, so a reference 0.6% high breaks that row.
-     - Nothing yet. The rows at 0.97 and 1.03 of the reference come with the refinement of the sizing tool.
+     - ``ibias`` is specified as 10 uA at 27 C, proportional to absolute temperature, within 3%. Every bench scales its reference by ``iref_scale`` from one shared file, which the rows set to 0.97 and 1.03. With the reference 3% high the supply current of 4ccc46b exceeded its limit at fs and ff, 120 C. The refinement held the rows, and on its sizes the supply current meets its limit with the reference 3% high (``doc/sizing.md``, section Sign-off of the refined sizes). The section Reference tolerance and output wiring of the LNA design note gives the figures.
+     - The own rows ``iref_band_high``, ``iref_phase_margin``, ``iref_supply_current``, ``iref_noise_1mhz`` and ``iref_noise_10mhz`` at both ends of the tolerance, each at the corners and temperature where it is tightest, and a test in ``tests/test_reference.py`` that every bench with a reference source takes the scale. Both noise rows fail and are pending under ``lna:spec:iref_*``.
    * - R15
      - serious
      - ``vtune`` can only tune down from the rail, and at 1.15 V the feedback time constant outlasts the power-on timer.
@@ -135,12 +135,12 @@ Second round of the design review
      - serious
      - A closed-loop gain 10% higher moves the upper band edge at ss and 120 C below 30 MHz.
      - G is unchanged. Wire resistance is now in every figure, since extraction with resistance is the extraction of record, and the band edge at ss and 120 C is 32.0 MHz after the changes that ``doc/lna.md`` lists.
-     - The ``band_high`` row at 15 points on the netlist with wire resistance. The refinement's bounds on G are not built yet (``crasize:refine``).
+     - The ``band_high`` row at 15 points on the netlist with wire resistance, and ``iref_band_high`` with the reference 3% low and high. G is held within 14 to 16 by the gain knob of ``crasize refine lna``, whose range is 14 to 16.
    * - R17
      - moderate
      - About 20 fF of wiring on ``out`` takes the whole phase margin at ff and -40 C.
-     - Not fixed. The margin there is now 56.3 degrees, but Cf's bottom plate moved to ``fb`` and added about 36 fF on the output's side of the loop.
-     - Nothing yet. The stb row with extra load on ``out`` is not written.
+     - Not needed so far. The stb bench adds ``cwire`` on ``out``, and with 50 fF the least margin, at ff and -40 C, rose a little on the netlist with wire resistance, since the crossover fell. The section Reference tolerance and output wiring of the LNA design note gives the figures. The largest load that keeps 55 degrees is not measured yet.
+     - The own row ``wiring_phase_margin``, the stb bench with 50 fF added to the load at every point.
    * - R18
      - moderate
      - Nothing resets the power-on timer after a supply dip or a short power cycle.

@@ -273,10 +273,10 @@ def typical(tables, tmp_path_factory):
 
 def test_passive_values_match_the_drawn_sizes(typical):
     parts_rz = typical.network.r_z
-    # high_po 0.69 um wide at 325 Ohm/sq, 49.68 um long in 12 segments, with the segments' heads
+    # high_po 0.69 um wide at 325 Ohm/sq, 49.73 um long in 12 segments, with the segments' heads
     assert 23.4e3 < parts_rz < 33e3
-    # A MIM unit of 19.4 um square at 2 fF/um2, four in parallel, with 0.15 um added to each side
-    assert typical.network.c_f == pytest.approx(4 * 2e-15 * 19.55 ** 2, rel=0.01)
+    # A MIM unit of 19.39 um square at 2 fF/um2, four in parallel, with 0.15 um added to each side
+    assert typical.network.c_f == pytest.approx(4 * 2e-15 * 19.54 ** 2, rel=0.01)
 
 
 def test_the_operating_point_against_an_ngspice_op(typical, tmp_path):

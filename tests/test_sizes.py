@@ -52,7 +52,7 @@ REFUSED = [
     ("rz", "wname", "0.69", ["rz.wname", "quoted high_po width"]),
     ("rc", "l", "0.99", ["rc.l = 0.99 um in 2 segments of 0.495 um", "below 0.5 um", "res_high_po_0p69"]),
     ("rz", "segments", "0", ["rz.segments = 0", "finite positive number"]),
-    ("rz", "segments", "100000000", ["rz.l = 49.68 um in 100000000 segments", "below 0.5 um"]),
+    ("rz", "segments", "100000000", ["rz.l = 49.73 um in 100000000 segments", "below 0.5 um"]),
     ("rz", "segments", "2.5", ["rz.segments = 2.5", "whole number"]),
     ("cb", "w", "30.01", ["cb.w = 30.01 um", "above 30 um", "cap_mim_m3_1"]),
     ("cp", "l", "1.99", ["cp.l = 1.99 um", "below 2 um", "cap_mim_m3_1"]),

@@ -159,3 +159,21 @@ def test_a_short_or_garbled_named_output_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(spice.SpiceError, match=message):
         spice.read_output(path, spice.Output("all.txt", 2, named=True), "breakdown")
+
+
+def test_after_reads_the_run_folder_in_the_worker(tmp_path):
+    def first_line(deck, folder, outputs):
+        return (folder / "out.txt").read_text().splitlines()[1].split()[1], outputs["out.txt"][0, 1]
+
+    found = {deck.name: value for deck, value in
+             spice.each([divider("d1", "1k"), divider("d3", "3k")], jobs=2, work=tmp_path, after=first_line)}
+    assert float(found["d1"][0]) == pytest.approx(0.5, rel=1e-6)
+    assert found["d3"][1] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_keep_going_yields_each_failure_and_runs_the_rest(tmp_path):
+    broken = spice.Deck("broken", "broken\nv1 a 0 dc 1\nr1 a 0 nomodel_xyz\n.control\nop\n.endc\n.end\n", [])
+    found = {deck.name: result for deck, result in
+             spice.each([broken, divider("good", "1k")], jobs=1, work=tmp_path, keep_going=True)}
+    assert isinstance(found["broken"], spice.SpiceError) and "deck broken" in str(found["broken"])
+    assert found["good"]["out.txt"][0, 1] == pytest.approx(0.5, rel=1e-6)

@@ -27,6 +27,7 @@ BREAK_PORT = "cminj"
 SPAN_HZ = (1e6, 1e10)
 NODESET = Path(__file__).resolve().parent / "nodeset.spice"
 VTUNE = Path(__file__).resolve().parent / "vtune.spice"
+REFERENCE = Path(__file__).resolve().parent / "reference.spice"
 
 
 def read_text(path):
@@ -106,12 +107,13 @@ def break_loop(netlist, cell="lna"):
     return "\n".join(lines[:end] + probe + lines[end:]) + "\n"
 
 
-# The vtune file comes before the header, so that a vtune that signoff writes into the header for
-# a row's at is the one that counts.
+# The vtune and reference files come before the header, so that a vtune or iref_scale that signoff
+# writes into the header for a row's at is the one that counts.
 def deck_start(title, header, netlist, ports=""):
     """The start of each command bench's deck: the title, the includes, the block, its supplies and reference."""
     return f"""{title}
 .include {VTUNE}
+.include {REFERENCE}
 .include {header}
 .include {netlist}
 .include {NODESET}
@@ -119,7 +121,7 @@ xdut vdd vss in out fb vtune ibias{ports} lna
 vvdd vdd 0 dc {{vdd}}
 vvss vss 0 dc 0
 vtune vtune 0 dc {{vtune}}
-bref vdd ibias i=10u*(temper+273.15)/300.15
+bref vdd ibias i=iref_scale*10u*(temper+273.15)/300.15
 """
 
 

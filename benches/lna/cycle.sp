@@ -13,8 +13,9 @@ vvss vss 0 dc 0
 .include $ROOT/benches/lna/vtune.spice
 vtune vtune 0 dc {vtune} pwl(0 {vtune} 10u {vtune} 11u 0 1011u 0 1021u {vtune})
 vrefon refon 0 dc 1 pwl(0 1 10u 1 11u 0 1111u 0 1112u 1)
+.include $ROOT/benches/lna/reference.spice
 * A B source, since a plain source can't read temper.
-bref vdd ibias i=10u*(temper+273.15)/300.15*v(refon)
+bref vdd ibias i=iref_scale*10u*(temper+273.15)/300.15*v(refon)
 
 * antenna and load
 vant ant 0 dc 0

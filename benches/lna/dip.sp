@@ -8,8 +8,9 @@ vvdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {vdd*0.5} 31u {vdd*0.5} 32u {vdd})
 vvss vss 0 dc 0
 .include $ROOT/benches/lna/vtune.spice
 vtune vtune 0 dc {vtune}
+.include $ROOT/benches/lna/reference.spice
 * A B source, since a plain source can't read temper.
-bref vdd ibias i=10u*(temper+273.15)/300.15
+bref vdd ibias i=iref_scale*10u*(temper+273.15)/300.15
 
 * antenna and load
 * The antenna steps by 10 mV in the middle of the dip and stays there.

@@ -6,8 +6,9 @@ vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0
 .include $ROOT/benches/lna/vtune.spice
 vtune vtune 0 dc {vtune}
+.include $ROOT/benches/lna/reference.spice
 * A B source, since a plain source can't read temper.
-bref vdd ibias i=10u*(temper+273.15)/300.15
+bref vdd ibias i=iref_scale*10u*(temper+273.15)/300.15
 
 * antenna and load
 vant ant 0 dc 0 ac 1

@@ -15,8 +15,9 @@ vtune vtune 0 dc {vtune} pwl(0 0 10u {vtune})
 * take to start, then rises in 1 us. A reference present at t = 0 would hide a power-on bypass
 * that opens before the bias exists. The operating point takes the dc values.
 vrefon refon 0 dc 1 pwl(0 0 100u 0 101u 1)
+.include $ROOT/benches/lna/reference.spice
 * A B source, since a plain source can't read temper.
-bref vdd ibias i=10u*(temper+273.15)/300.15*v(refon)
+bref vdd ibias i=iref_scale*10u*(temper+273.15)/300.15*v(refon)
 
 * antenna and load
 vant ant 0 dc 0

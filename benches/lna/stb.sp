@@ -6,8 +6,9 @@ vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0
 .include $ROOT/benches/lna/vtune.spice
 vtune vtune 0 dc {vtune}
+.include $ROOT/benches/lna/reference.spice
 * A B source, since a plain source can't read temper.
-bref vdd ibias i=10u*(temper+273.15)/300.15
+bref vdd ibias i=iref_scale*10u*(temper+273.15)/300.15
 
 * antenna and load
 vant ant 0 dc 0
@@ -15,6 +16,9 @@ rant ant ant_r {rant} noisy=0
 lant ant_r ant_l {lant}
 cant ant_l in {cant}
 cload out 0 {cload}
+* Top-level wiring on out, which the row wiring_phase_margin sets
+.param cwire = 0
+cwire out 0 {cwire}
 
 * Tian's probe, in the form given under "Tian's Method" in the page "Loop Gain Simulation",
 * after the article "Striving for Small-Signal Stability": vprobe in series from out to fb and

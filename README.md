@@ -20,12 +20,20 @@ The gm/ID tables are built alone with
 
 and `make plots` draws them into `build/plots/`. How they are made and checked is described in `doc/tables.md`. `make model` prints the model's predictions at every point of the specification with its saturation check, and `make compare` holds the model to ngspice. Both are described in `doc/model.md`.
 
+The LNA's sizes come from two commands, which need the tables and are described in `doc/sizing.md`:
+
+    python3 -m crasize size lna
+    python3 -m crasize refine lna --start build/size/lna/sizes.toml
+
+The first sizes the LNA from the specification and the tables into `build/size/lna/sizes.toml`. The second refines a sizes file by batch ngspice on the schematic at the points of `designs/lna/refine.toml` and writes `build/refine/lna/sizes.toml`, which a whole sign-off confirms before it replaces `designs/lna/sizes.toml`. `python3 bench/refine_benchmark.py` counts the evaluations that the refinement and Optuna's TPE need.
+
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | ngspice | every simulation, with the kit's models under `$PDK_ROOT/sky130A` |
 | NumPy, tqdm, Matplotlib | tables, progress bars, plots |
+| SciPy, Optuna, cmaes | the refinement's Nelder-Mead, TPE and CMA-ES |
 | Magic | layout generation, DRC, extraction |
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck |

@@ -175,6 +175,25 @@ The noise rows are met only at -40 C, where the worst point is 3.86 nV/rtHz at 1
 
 The block measured 47,500 um2 in that run and 51,553 um2 since the layout changes for wire resistance. DRC is clean in KLayout's deck and in Magic's full rules, and LVS matches.
 
+## Reference tolerance and output wiring
+
+`ibias` is specified as 10 uA at 27 C, proportional to absolute temperature, within 3% (design review, finding R14). Every bench scales its reference source by `iref_scale`, which `benches/lna/reference.spice` sets to 1. A row's `at` overrides it, since signoff writes a row's parameters after the deck and ngspice takes the last `.param` of a name. The command benches include the file before signoff's header for the same reason. A test fails any bench with a reference source that leaves out the scale or the shared file. The stb bench also has a capacitor `cwire` from `out` to ground for top-level wiring (design review, finding R17), which is 0 unless a row sets it.
+
+The own rows `iref_*` judge five of the locked rows with the reference 3% low and 3% high. To keep CI within its hour, each runs only where it is tightest. We found those points by running the ac, stb, noise and op benches at all 15 points at both ends of the tolerance, with `signoff sim signoff/lna.toml BENCH --samples 0 --at temp=-40,27,120 --at iref_scale=0.97,1.03`. They are the points where the locked rows are tightest at the nominal reference, but for the upper band edge. At ss and 120 C it stays within 0.1 MHz of its nominal 32.33 MHz at both ends, while at fs and 120 C it falls from 33.92 MHz to the figure in the table with the reference low, so that row runs at both corners. The supply current at ff and 120 C also exceeds the limit with the reference high, at 405.90 uA, and that row runs at both corners too. The row `wiring_phase_margin` runs the stb bench with 50 fF on `out` at every point.
+
+| Row | Limit | Runs at | Worst at 4ccc46b | Where | Status at 4ccc46b |
+|---|---|---|---|---|---|
+| iref_band_high | at least 30 MHz | ss and fs, 120 C | 31.57 MHz | fs, reference 3% low | met |
+| iref_phase_margin | at least 55 deg | ff, -40 C | 55.09 deg | reference 3% high | met |
+| iref_supply_current | at most 400 uA | fs and ff, 120 C | 407.87 uA | fs, reference 3% high | missed |
+| iref_noise_1mhz | at most 4 nV/rtHz | fs, 120 C | 5.31 nV/rtHz | reference 3% low | missed |
+| iref_noise_10mhz | at most 4 nV/rtHz | fs, 120 C | 5.06 nV/rtHz | reference 3% low | missed |
+| wiring_phase_margin | at least 55 deg | every point | 56.10 deg | ff, -40 C | met |
+
+The figures come from `signoff sim signoff/lna.toml BENCH --samples 0` for the ac, stb, noise and op benches, on the extracted netlist with wire resistance of commit 4ccc46b with these benches. The supply current follows the reference at about three quarters of one to one, so it needs about 8 uA more room than the locked row leaves. The noise rows miss without the tolerance as well. The wiring did not cost phase margin. At ff and -40 C the 50 fF lowered the crossover from 32.9 to 32.1 MHz and raised the margin from 55.86 degrees, so the largest load on `out` that keeps 55 degrees is not known yet. With the reference 3% high, the phase margin keeps less than a tenth of a degree.
+
+The refinement holds these rows. On its sizes every row of the table is met but the two noise rows, with the figures given in `doc/sizing.md`, section Sign-off of the refined sizes.
+
 ## Planted faults
 
 | Fault | Must fail | Result |
@@ -184,6 +203,8 @@ The block measured 47,500 um2 in that run and 51,553 um2 since the layout change
 | boost pair at a tenth of its width | noise_10mhz | not judged, since the row fails without the fault |
 
 The boost-pair fault keeps 3 um fingers, eight of them. It was written so when the layout generator seemed to draw a broken pair with 0.5 um fingers. That failure could not be reproduced later, neither on the present generator nor on the one of the fault's commit, and the boost pair with 0.42 um fingers is now one of the layout variants that pass DRC and LVS. The fault was not redrawn, since its rows can't be judged while the noise rows fail. We ran the noise bench on the extracted faulty layout with `signoff sim`, outside the sign-off run. At -40 C, the only temperature where the design meets the noise rows, it raised the worst noise at 1 MHz from 3.86 to 4.07 nV/rtHz and at 10 MHz from 3.75 to 3.85 nV/rtHz, both at sf. So it would be caught on the 1 MHz row and missed on the 10 MHz row, as the review's finding R12 expects of a thin catch.
+
+The fault was judged again on the refined sizes of `doc/sizing.md`, run E, with `signoff sim signoff/lna.toml noise --samples 0` on the extracted faulty layout. At -40 C it raised the worst noise at 1 MHz from 3.97 to 4.19 nV/rtHz and at 10 MHz from 3.89 to 4.00 nV/rtHz, both at sf. With the fault the 1 MHz row misses at all 15 points, and the 10 MHz row at 11 against 10. Both rows would catch it at -40 C, the 10 MHz row by 0.005 nV/rtHz.
 
 ## Extraction with wire resistance
 

@@ -25,11 +25,11 @@ SOURCES = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pyte
 
 VARIANTS = {
     # Single nfets at the narrowest finger, 0.42 um
-    "nfet_narrow": {"mn0": {"w": 0.84}, "mn1": {"w": 0.42}, "mbr": {"w": 0.42}, "mnt": {"w": 5.88},
+    "nfet_narrow": {"mn0": {"w": 0.84}, "mn1": {"w": 0.42}, "mbr": {"w": 0.42}, "mnt": {"w": 6.72},
                     "m5": {"w": 0.42}, "m6": {"w": 1.68}},
     # Single nfets at the shortest length, 0.15 um, several of them with more than one finger
     "nfet_short": {device: {"l": 0.15} for device in ("mn0", "mn1", "mbr", "mnt", "m5", "m6", "prs", "mf")},
-    "pfet_narrow": {"mp0": {"w": 0.42}, "mpv": {"w": 0.42}, "mpb": {"w": 0.42}, "mpt": {"w": 18.9},
+    "pfet_narrow": {"mp0": {"w": 0.42}, "mpv": {"w": 0.42}, "mpb": {"w": 0.42}, "mpt": {"w": 18.48},
                     "m7": {"w": 0.42}, "m8": {"w": 1.68}, "prq": {"w": 0.42}},
     "pfet_short": {device: {"l": 0.35} for device in ("mp0", "mpv", "mpb", "mpt", "m7", "m8", "prq", "pr", "mpp")},
     "input_narrow": {"m1": {"w": 50.4}},

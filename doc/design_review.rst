@@ -34,7 +34,7 @@ First review
      - serious
      - xhigh_po moves Rz Cf/(Ra Ca) from 0.61 to 1.52 over corners and temperature, which breaks the band at ss and -40 C.
      - Rz is high_po.
-     - The ``ac`` bench at ss and -40 C and at ff and 120 C. The crossed-passives run outside CI is not done yet (``study:crossings:lna``).
+     - The ``ac`` bench at ss and -40 C and at ff and 120 C. The crossings of passives against transistors are not run by the project (``study:crossings:lna``). The upper band edge fails at fs with low and sf with high resistors and capacitors at 120 C, the lower band edge at sf and ff with high ones at -40 C, and the noise rows fail there as at the locked corners, worst at fs with low ones at 120 C.
    * - R5
      - serious
      - The noise budget does not close at 120 C.
@@ -144,7 +144,7 @@ Second round of the design review
    * - R18
      - moderate
      - Nothing resets the power-on timer after a supply dip or a short power cycle.
-     - A supply detector inside the block holds the timer node at ``vss`` through the net ``rst`` while ``vdd`` is low or ``ibias`` is missing. The brown-out monitor will drive ``rst`` later.
+     - A supply detector inside the block holds the timer node at ``vss`` through the net ``rst`` while ``vdd`` is low but still supplies it, or while ``ibias`` is missing, as the section Supply dip and power cycle of the LNA design note describes. The brown-out monitor will drive ``rst`` later.
      - The ``dip`` and ``cycle`` benches and their own rows ``dip_settle_us``, ``dip_release_us``, ``dip_timer_start``, ``cycle_settle_us``, ``cycle_release_us`` and ``cycle_timer_start`` at every point, and a test in ``tests/test_dip.py`` that runs both decks on the schematic at ss and -40 C.
    * - R19
      - moderate

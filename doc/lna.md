@@ -92,7 +92,7 @@ The output settles through Mf whether the timer runs long or short, so the start
 
 ## Supply dip and power cycle
 
-A supply detector discharges the timer capacitor while `vdd` is low or `ibias` is missing. A follower sets `vddsense` one nfet gate-source voltage below `vdd`, and Mdt, driven from it, pulls `vddlow` down against a 42 nA copy of the bias branch's current once `vdd` is above about two nfet gate-source voltages. An inverter with a 42 nA sink mirrored from `ibias` gives `vddgood`, and a second inverter drives `rst`, which holds `pc` at `vss` through Mdd. When cold, the pfets are too weak at 0.6 V to raise `vddlow` within a dip, so the sink pulls `vddgood` down by itself. Mda holds `vddlow` high while the reference is missing, so the timer starts from zero when the reference arrives. The brown-out monitor will drive `rst` later. On the extracted netlist the detector draws 0.10 to 0.31 uA at 1.2 V. Its threshold was not checked against mismatch, and at fs and -40 C it lies within about 0.1 V of the rail in a run of the bias branch and the detector alone.
+A supply detector discharges the timer capacitor while `vdd` is low but still supplies it, as in the `dip` bench's dip to 0.6 V, or while `ibias` is missing. A follower sets `vddsense` one nfet gate-source voltage below `vdd`, and Mdt, driven from it, pulls `vddlow` down against a 42 nA copy of the bias branch's current once `vdd` is above about two nfet gate-source voltages. An inverter with a 42 nA sink mirrored from `ibias` gives `vddgood`, and a second inverter drives `rst`, which holds `pc` at `vss` through Mdd. When cold, the pfets are too weak at 0.6 V to raise `vddlow` within a dip, so the sink pulls `vddgood` down by itself. Mda holds `vddlow` high while the reference is missing, so the timer starts from zero when the reference arrives. The brown-out monitor will drive `rst` later. On the extracted netlist the detector draws 0.10 to 0.31 uA at 1.2 V. Its threshold was not checked against mismatch, and at fs and -40 C it lies within about 0.1 V of the rail in a run of the bias branch and the detector alone. At 0 V the detector, its inverters and Mdd have no supply, so after a short dropout to 0 V the timer can restart part-charged and the bypass reopens early. After the `cycle` bench's 1 ms off it restarts from within 50 mV of `vss`.
 
 The `dip` bench takes `vdd` from the settled operating point to 0.6 V for 20 us with 1 us edges, and steps the antenna by 10 mV in the middle of the dip. The `cycle` bench turns `vdd` off for 1 ms. Its reference is off from the fall until 100 us after the 10 us ramp starts, as in the startup bench. Each bench counts `settle_us` and `release_us` from the supply's return, as the startup bench does. Each also prints `timer_start_mv`, the lowest timer-node voltage after the supply is back, which its own row holds within 50 mV of `vss`, since the settling rows pass a timer that restarts part-charged as long as the output settles in time. Without the detector the dip gave no figure at 12 of the 15 points, and after the cycle the timer restarted from 31 to 460 mV and released up to half its time early.
 
